@@ -1,0 +1,26 @@
+ketnpathfilter blocker: centre gain alone and beside a 0.15 V blocker 3 MHz off
+.include fixture.spice
+
+* case 0: centre tone alone; case 1: blocker 3 MHz above; case -1: 3 MHz below
+.param case = 0
+vc emf t1 sin(0 10m {flo} 0 0 0)
+vb t1 0 sin(0 {case == 0 ? 0 : 0.15} {flo + (case == 0 ? 1 : case)*3e6} 0 0 0)
+
+* 0.5 us to settle, then a 1 us window
+.tran 25p 1.5u 0 25p
+.save v(outp) v(outn) v(emf) i(vdd)
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach run_case 0 1 -1
+  alterparam case = $run_case
+  reset
+  run
+  let vout = v(outp) - v(outn)
+  let vemf = v(emf)
+  linearize vout vemf
+  wrdata blocker_$run_case vout vemf
+end
+.endc
+.end

@@ -1,0 +1,40 @@
+ketnpathfilter filter: gain, width, rejection and current from two tone sets
+.include fixture.spice
+
+* side 1: centre at 0 deg with tones above; side -1: centre at 90 deg with tones below
+.param side = 1
+.param amp = 10m
+vt0 emf t1 sin(0 {amp} {flo} 0 0 {side > 0 ? 0 : 90})
+vt1 t1 t2 sin(0 {amp} {flo + side*0.5e6} 0 0 0)
+vt2 t2 t3 sin(0 {amp} {flo + side*1.0e6} 0 0 0)
+vt3 t3 t4 sin(0 {amp} {flo + side*1.5e6} 0 0 0)
+vt4 t4 0 sin(0 {amp} {flo + side*3.0e6} 0 0 0)
+
+* 0.5 us to settle, then a 2 us window of whole periods; step capped at 25 ps
+.tran 25p 2.5u 0 25p
+.save v(outp) v(outn) v(emf) v(vth) i(vdd) v(xdut.xquad.g0) v(xdut.xquad.g1) v(xdut.xquad.g2) v(xdut.xquad.g3)
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach run_side 1 -1
+  alterparam side = $run_side
+  reset
+  run
+  let tpoints_per_us = length(time) / 2.5
+  if $run_side > 0
+    echo "tpoints_per_us = $&tpoints_per_us"
+  end
+  let vout = v(outp) - v(outn)
+  let vemf = v(emf)
+  let idd = -i(vdd)
+  let vthn = v(vth)
+  let g0 = v(xdut.xquad.g0)
+  let g1 = v(xdut.xquad.g1)
+  let g2 = v(xdut.xquad.g2)
+  let g3 = v(xdut.xquad.g3)
+  linearize vout vemf idd vthn g0 g1 g2 g3
+  wrdata filter_$run_side vout vemf idd vthn g0 g1 g2 g3
+end
+.endc
+.end

@@ -1,0 +1,180 @@
+"""Tone gains and switch-gate timing from the filter and blocker transients."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SETTLE = 0.5e-6
+FILTER_WINDOW = 2.0e-6
+BLOCKER_WINDOW = 1.0e-6
+OFFSETS = (0.5e6, 1.0e6, 1.5e6, 3.0e6)
+REJECTION_OFFSET = 3.0e6
+ONE_DB = 10 ** 0.1
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: the first line names no columns")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable row ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 16:
+        raise MeasureError(f"{path}: {len(rows)} rows that do not match the columns {names}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not a number")
+    return dict(zip(names, data.T))
+
+
+def window(columns, start, length):
+    """The samples of [start, start + length), checked to be evenly spaced."""
+    time = columns["time"]
+    step = time[1] - time[0]
+    if step <= 0 or not np.allclose(np.diff(time), step, rtol=1e-3, atol=0):
+        raise MeasureError("the samples are not evenly spaced")
+    count = int(round(length / step))
+    first = int(round(start / step))
+    if first + count > len(time):
+        raise MeasureError(f"the run ends at {time[-1]:.4g} s, before the window ends at {start + length:.4g} s")
+    return {name: values[first:first + count] for name, values in columns.items()}
+
+
+def phasor(time, values, frequency):
+    """Complex amplitude of one tone over a window of whole periods."""
+    return 2.0 * np.mean(values * np.exp(-2j * np.pi * frequency * time))
+
+
+def gain(samples, frequency):
+    emf = phasor(samples["time"], samples["vemf"], frequency)
+    if abs(emf) == 0:
+        raise MeasureError(f"no source tone at {frequency:.6g} Hz")
+    return phasor(samples["time"], samples["vout"], frequency) / emf
+
+
+def one_db_point(centre_power, side):
+    """Offset where the power falls 1 dB below the centre, from (offset, power) pairs going outward.
+
+    1/|H|^2 is interpolated linearly in offset squared, which is exact for one pole.
+    """
+    limit = centre_power / ONE_DB
+    inner = (0.0, centre_power)
+    for outer in sorted(side, key=lambda point: abs(point[0])):
+        if outer[1] < limit:
+            x0, y0 = inner[0] ** 2, 1.0 / inner[1]
+            x1, y1 = outer[0] ** 2, 1.0 / outer[1]
+            return math.sqrt(x0 + (1.0 / limit - y0) * (x1 - x0) / (y1 - y0))
+        inner = outer
+    raise MeasureError("the gain stays within 1 dB out to the last tone")
+
+
+def crossings(time, values, level, rising):
+    above = values > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    index = index[above[index + 1] == rising]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def gate_timing(samples, flo):
+    """Worst overlap and worst gap of adjacent switch gates at Vth, and the pulse count error.
+
+    Overlap is positive when gate k+1 rises above Vth before gate k has fallen below it.
+    """
+    time = samples["time"]
+    level = float(np.mean(samples["vthn"]))
+    periods = (time[-1] - time[0]) * flo
+    gates = [samples[f"g{k}"] for k in range(4)]
+    rises = [crossings(time, gate, level, True) for gate in gates]
+    falls = [crossings(time, gate, level, False) for gate in gates]
+    count_error = max(abs(len(edges) - periods) for edges in rises)
+    if count_error > 1.5:
+        raise MeasureError(f"a switch gate gives {count_error:.0f} pulses more or fewer than the LO periods")
+    handovers = []
+    for k in range(4):
+        later = rises[(k + 1) % 4]
+        for fall in falls[k]:
+            nearest = later[np.argmin(np.abs(later - fall))]
+            if abs(nearest - fall) < 0.125 / flo:
+                handovers.append(fall - nearest)
+    if len(handovers) < 4 * (periods - 2):
+        raise MeasureError("a switch gate has no neighbour edge near one of its falling edges")
+    handovers = np.array(handovers)
+    return {"overlap_ps": handovers.max() * 1e12, "gap_ps": -handovers.min() * 1e12, "vth_v": level}
+
+
+def filter_figures(upper, lower, flo):
+    """Figures of the two filter transients: tones above the LO, and tones below it."""
+    upper = window(upper, SETTLE, FILTER_WINDOW)
+    lower = window(lower, SETTLE, FILTER_WINDOW)
+    centre_power = (abs(gain(upper, flo)) ** 2 + abs(gain(lower, flo)) ** 2) / 2
+    above = [(offset, abs(gain(upper, flo + offset)) ** 2) for offset in OFFSETS]
+    below = [(-offset, abs(gain(lower, flo - offset)) ** 2) for offset in OFFSETS]
+    upper_point = one_db_point(centre_power, above)
+    lower_point = -one_db_point(centre_power, below)
+    rejection_upper = 10 * math.log10(centre_power / dict(above)[REJECTION_OFFSET])
+    rejection_lower = 10 * math.log10(centre_power / dict(below)[-REJECTION_OFFSET])
+    timing = [gate_timing(run, flo) for run in (upper, lower)]
+    return {
+        "gain_db": 10 * math.log10(centre_power),
+        "width_mhz": (upper_point - lower_point) / 1e6,
+        "lower_mhz": lower_point / 1e6,
+        "upper_mhz": upper_point / 1e6,
+        "rejection_db": min(rejection_upper, rejection_lower),
+        "rejection_upper_db": rejection_upper,
+        "rejection_lower_db": rejection_lower,
+        "idd_ma": 1e3 * (np.mean(upper["idd"]) + np.mean(lower["idd"])) / 2,
+        "overlap_ps": max(one["overlap_ps"] for one in timing),
+        "gap_ps": max(one["gap_ps"] for one in timing),
+        "vth_v": timing[0]["vth_v"],
+    }
+
+
+def blocker_figures(alone, above, below, flo):
+    """Centre gain drop with the blocker above and below, the worse side."""
+    gains = [abs(gain(window(run, SETTLE, BLOCKER_WINDOW), flo)) for run in (alone, above, below)]
+    drops = [20 * math.log10(gains[0] / blocked) for blocked in gains[1:]]
+    return {
+        "gain_drop_db": max(drops),
+        "gain_drop_upper_db": drops[0],
+        "gain_drop_lower_db": drops[1],
+        "gain_alone_db": 20 * math.log10(gains[0]),
+    }
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("filter", "blocker"):
+        raise MeasureError("usage: tones.py filter|blocker")
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        flo = float(os.environ["SIGNOFF_FLO"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"SIGNOFF_DIR and SIGNOFF_FLO must be set ({error})") from None
+    if argv[1] == "filter":
+        figures = filter_figures(read_columns(folder / "filter_1"), read_columns(folder / "filter_-1"), flo)
+    else:
+        runs = [read_columns(folder / f"blocker_{case}") for case in (0, 1, -1)]
+        figures = blocker_figures(*runs, flo)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"tones.py: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,31 @@
+* ketnpathfilter top level
+* Leaves come from build/netlist (xschem) and cells/lochain.spice.
+* Wire loads are estimates for the nets between blocks, until the core is drawn.
+
+.subckt ketnpathfilter rfp rfn outp outn lo2p lo2n dly0 dly1 dly2
++ tm hold0 hold1 hold2 hold3 rsel0 rsel1 bsel0 bsel1 bsel2 bsel3
++ fa sa fb sb vdd vss
+
+* LO chain
+xlo lo2p lo2n dly0 dly1 dly2 tm hold0 hold1 hold2 hold3 p0 p1 p2 p3 vdd vss lochain
+cwp0 p0 vss 4f
+cwp1 p1 vss 4f
+cwp2 p2 vss 4f
+cwp3 p3 vss 4f
+
+* filter core
+xquad p0 p1 p2 p3 rfp rfn bb0 bb1 bb2 bb3 vdd vss quad
+xmim bb0 bb1 bb2 bb3 vss mimarray
+xgm rfp rfn outp outn vdd vss gm
+xtest rfp rfn bb0 bb1 bb2 bb3 fa sa fb sb rsel0 rsel1 bsel0 bsel1 bsel2 bsel3 vss testmux
+
+* quad node and baseband wiring
+cwxp rfp vss 5f
+cwxn rfn vss 5f
+cwb0 bb0 vss 10f
+cwb1 bb1 vss 10f
+cwb2 bb2 vss 10f
+cwb3 bb3 vss 10f
+cwop outp vss 5f
+cwon outn vss 5f
+.ends

@@ -1,0 +1,102 @@
+Design review
+=============
+
+The architecture plan was reviewed before any circuit was drawn, by readers who had only the
+specification and the plan. Each finding below came with a worked failing case. A second reading of
+the plan added cases R1 to R4. The last column names the bench or the later part that covers the
+case. Benches are the ones in the project's sign-off configuration, and "pending" means the part
+is listed in the project's pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - The selectivity budget had no quad-node capacitance. With 150 fF per side at 698 MHz the
+       peak moves 0.4 MHz low and rejection at -3 MHz falls to about 4.2 dB at typical.
+     - blocks a requirement
+     - C_p budget of 50 fF per side (70 fF at most), C_BB chosen at the centre of the corner
+       window, switches of 10 um with the quad node on their shared drain
+     - rows rejection and width at every corner; goal cquad.cp_ff
+   * - 2
+     - The LO delay D moves 0.65 to 2.1 times typical over corners, so a D trimmed to T/8 opens a
+       sliver in the next phase at ss_cold.
+     - blocks a requirement at ss_cold
+     - D fixed near 100 ps at tt, inside the clean window at both band edges
+     - filter bench pulse count and gate timing at every corner; pulsegen bench
+   * - 3
+     - A 35 ps delay step is one inverter, so odd codes invert the delayed clock and cut every pulse.
+     - blocks a requirement
+     - the delay mux sets the pulse width, with graded non-inverting paths and a replica mux
+     - pulsegen bench over all eight codes
+   * - 4
+     - Adjacent phases shared an edge, so both gates sat above Vth for about 25 ps and cost about
+       1 dB of rejection at 698 MHz.
+     - blocks a requirement
+     - the code opens a gap of tau, with no overlap at Vth and a gap under 10 ps
+     - filter bench overlap_ps and gap_ps at every corner; row main_mismatch
+   * - 5
+     - The blocker was applied above the LO only, while the lower side rejects up to 2.4 dB less.
+     - can hide a failing row
+     - blocker at +3 and -3 MHz, the worse side kept
+     - row blocker; tests of the tone measurement
+   * - 6
+     - Straight-line interpolation in dB reads a 1.40 MHz single pole as 1.35 MHz.
+     - loses margin
+     - 1/abs(H)^2 interpolated linearly in offset squared
+     - tests of the tone measurement, a single pole at the width limit
+   * - 7
+     - A tone at the LO with a symmetric grid puts LO-imbalance images on measured bins, moving
+       rejection by up to 0.75 dB in the mismatch run.
+     - loses margin
+     - two transients, tones on one side each, the centre shifted 90 degrees and power-averaged
+     - tests of the tone measurement with an injected image; row main_mismatch
+   * - 8
+     - The load quad's LO phase was undefined, which moves the gain by about 0.8 dB.
+     - loses margin
+     - the load quad is clocked through 50 Ohm from copies of the IP's own phases
+     - row gain; a run with the load clocks shifted a quarter period is pending
+   * - 9
+     - Planted-fault reruns were left out of the CPU budget.
+     - blocks CI on 2 cores
+     - faults aim at the short benches, and the filter bench prints its timepoints per microsecond
+     - filter bench tpoints_per_us; CPU time per bench in the README
+   * - 10
+     - The gain budget used -2.5 dB at the quad node where the real C_p gives -3.6 dB.
+     - loses margin
+     - C_p budget as in 1, the Gm's gain set at ss_cold
+     - rows gain and blocker at ss_cold
+   * - 11
+     - The Gm polynomial fitted into the AC-coupled load quad, open at DC, reads 5 dB too high.
+     - corrupts the model rows
+     - the fit drives a resistor equal to the translated load
+     - the model, pending
+   * - R1
+     - The Gm loads the quad node with about 56 fF, not 10 fF, because 4 mS cannot come with 10 fF
+       of gate capacitance. C_p then reaches 96 fF and ff_hot at 698 MHz misses 5 dB.
+     - blocks a requirement at corners
+     - see below
+     - goal cquad.cp_ff; rows rejection and width at every corner
+   * - R2
+     - The model has no same-corner source for C_BB and C_p, so a 0.85 dB model error can pass
+       agreement and overstate IIP3 by 1.35 dB.
+     - corrupts the model rows
+     - the model's bench will measure C_BB and C_p at each corner from the netlists
+     - the model, pending
+   * - R3
+     - The replica-mux delay M is missing from the divider window. With M above D a false pulse
+       appears at each handover.
+     - blocks a requirement
+     - see below
+     - pulsegen bench; filter bench pulse count
+   * - R4
+     - Two separate squarers move their duty the same way at a corner, so a 52% duty leaves
+       both clocks high for 14 ps at 698 MHz.
+     - blocks a requirement
+     - see below
+     - pulsegen bench; filter bench overlap_ps and gap_ps

@@ -1,0 +1,182 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import tones  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+FLO = 698e6
+STEP = 25e-12
+
+
+def single_pole(gain, pole, shift=0.0):
+    return lambda offset: gain / (1 + 1j * (offset - shift) / pole)
+
+
+def pole_for_width(width):
+    return (width / 2) / math.sqrt(10 ** 0.1 - 1)
+
+
+def synthesize(response, offsets, stop=2.5e-6, centre_phase=0.0, image=0.0, flo=FLO):
+    """Output and source of tones at flo + offsets, with an optional mirror image of each output tone."""
+    time = np.arange(int(round(stop / STEP))) * STEP
+    vemf = np.zeros_like(time)
+    vout = np.zeros_like(time)
+    for offset in offsets:
+        phase = centre_phase if offset == 0 else 0.0
+        amplitude = 0.01
+        vemf += amplitude * np.cos(2 * np.pi * (flo + offset) * time + phase)
+        h = response(offset)
+        vout += amplitude * abs(h) * np.cos(2 * np.pi * (flo + offset) * time + phase + np.angle(h))
+        if image:
+            vout += amplitude * image * np.cos(2 * np.pi * (flo - offset) * time - phase)
+    return {"time": time, "vout": vout, "vemf": vemf, "idd": np.full_like(time, 4.5e-3), "vthn": np.full_like(time, 0.9)}
+
+
+def add_gates(run, flo=FLO, overlap=0.0, edge=100e-12):
+    """Four trapezoid gate phases crossing Vth at half swing, each stretched by overlap/2 at both ends."""
+    time = run["time"]
+    period = 1 / flo
+    for k in range(4):
+        start = k * period / 4 - overlap / 2
+        width = period / 4 + overlap
+        local = np.mod(time - start, period)
+        rise = np.clip(local / edge, 0, 1)
+        fall = np.clip((width + edge - local) / edge, 0, 1)
+        run[f"g{k}"] = 1.8 * np.minimum(rise, fall)
+    return run
+
+
+def filter_runs(response, flo=FLO, image=0.0, overlap=0.0):
+    upper = synthesize(response, (0,) + tones.OFFSETS, image=image, flo=flo)
+    lower = synthesize(response, (0,) + tuple(-o for o in tones.OFFSETS), centre_phase=np.pi / 2, image=image, flo=flo)
+    return add_gates(upper, flo, overlap), add_gates(lower, flo, overlap)
+
+
+def test_single_pole_at_width_limit():
+    pole = pole_for_width(1.4e6)
+    figures = tones.filter_figures(*filter_runs(single_pole(3.0, pole)), FLO)
+    assert figures["width_mhz"] == pytest.approx(1.4, abs=0.002)
+    assert figures["lower_mhz"] == pytest.approx(-0.7, abs=0.001)
+    assert figures["upper_mhz"] == pytest.approx(0.7, abs=0.001)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(3.0), abs=0.001)
+    assert figures["rejection_db"] == pytest.approx(10 * math.log10(1 + (3e6 / pole) ** 2), abs=0.001)
+    assert figures["idd_ma"] == pytest.approx(4.5, abs=1e-6)
+
+
+def test_shifted_peak_picks_worse_side_both_ways():
+    pole = pole_for_width(1.6e6)
+    low = tones.filter_figures(*filter_runs(single_pole(2.0, pole, shift=-0.3e6)), FLO)
+    high = tones.filter_figures(*filter_runs(single_pole(2.0, pole, shift=0.3e6)), FLO)
+    assert low["rejection_upper_db"] > low["rejection_lower_db"]
+    assert high["rejection_upper_db"] < high["rejection_lower_db"]
+    assert low["rejection_db"] == pytest.approx(low["rejection_lower_db"])
+    assert high["rejection_db"] == pytest.approx(high["rejection_upper_db"])
+    assert low["rejection_db"] == pytest.approx(high["rejection_db"], abs=0.01)
+    assert abs(low["lower_mhz"]) > abs(low["upper_mhz"])
+    assert abs(high["upper_mhz"]) > abs(high["lower_mhz"])
+
+
+def test_image_does_not_move_the_figures():
+    pole = pole_for_width(1.6e6)
+    clean = tones.filter_figures(*filter_runs(single_pole(2.0, pole)), FLO)
+    imaged = tones.filter_figures(*filter_runs(single_pole(2.0, pole), image=10 ** (-27 / 20) * 2.0), FLO)
+    for name in ("width_mhz", "rejection_db", "lower_mhz", "upper_mhz"):
+        assert imaged[name] == pytest.approx(clean[name], abs=0.01)
+    assert imaged["gain_db"] == pytest.approx(clean["gain_db"], abs=0.01)
+
+    # one transient alone would read the centre 0.38 dB high
+    upper, _ = filter_runs(single_pole(2.0, pole), image=10 ** (-27 / 20) * 2.0)
+    alone = 20 * math.log10(abs(tones.gain(tones.window(upper, tones.SETTLE, tones.FILTER_WINDOW), FLO)))
+    assert alone - clean["gain_db"] > 0.3
+
+
+def test_gain_scale_and_frequency():
+    upper, lower = filter_runs(single_pole(4.0, pole_for_width(1.5e6)), flo=470e6)
+    assert tones.filter_figures(upper, lower, 470e6)["gain_db"] == pytest.approx(12.0412, abs=0.001)
+    with pytest.raises(tones.MeasureError):
+        tones.filter_figures(upper, lower, 698e6)
+
+
+def test_gate_overlap_and_gap_signs():
+    pole = pole_for_width(1.6e6)
+    overlapping = tones.filter_figures(*filter_runs(single_pole(2.0, pole), overlap=6e-12), FLO)
+    gapped = tones.filter_figures(*filter_runs(single_pole(2.0, pole), overlap=-8e-12), FLO)
+    assert overlapping["overlap_ps"] == pytest.approx(6.0, abs=0.3)
+    assert overlapping["gap_ps"] == pytest.approx(-6.0, abs=0.3)
+    assert gapped["overlap_ps"] == pytest.approx(-8.0, abs=0.3)
+    assert gapped["gap_ps"] == pytest.approx(8.0, abs=0.3)
+
+
+def test_sliver_is_refused():
+    upper, lower = filter_runs(single_pole(2.0, pole_for_width(1.6e6)))
+    sliver = (upper["time"] % (1 / FLO) > 0.6 / FLO) & (upper["time"] % (1 / FLO) < 0.62 / FLO)
+    upper["g0"] = np.where(sliver, 1.8, upper["g0"])
+    with pytest.raises(tones.MeasureError):
+        tones.filter_figures(upper, lower, FLO)
+
+
+def test_no_one_db_point_fails():
+    with pytest.raises(tones.MeasureError):
+        tones.filter_figures(*filter_runs(single_pole(2.0, 20e6)), FLO)
+
+
+def test_blocker_drop_worse_side_both_orders():
+    def run(gain):
+        return synthesize(lambda offset: gain, (0,), stop=1.5e-6)
+
+    above_worse = tones.blocker_figures(run(3.0), run(2.7), run(2.9), FLO)
+    below_worse = tones.blocker_figures(run(3.0), run(2.9), run(2.7), FLO)
+    drop = 20 * math.log10(3.0 / 2.7)
+    assert above_worse["gain_drop_db"] == pytest.approx(drop, abs=1e-6)
+    assert below_worse["gain_drop_db"] == pytest.approx(drop, abs=1e-6)
+    assert above_worse["gain_drop_upper_db"] > above_worse["gain_drop_lower_db"]
+    assert below_worse["gain_drop_upper_db"] < below_worse["gain_drop_lower_db"]
+
+
+def test_short_run_fails():
+    short = synthesize(lambda offset: 1.0, (0,), stop=1.0e-6)
+    with pytest.raises(tones.MeasureError):
+        tones.blocker_figures(short, short, short, FLO)
+
+
+def write_columns(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
+
+
+def test_file_round_trip(tmp_path):
+    run = synthesize(lambda offset: 2.0, (0,), stop=1.5e-6)
+    write_columns(tmp_path / "blocker_0", run)
+    again = tones.read_columns(tmp_path / "blocker_0")
+    assert np.allclose(again["vout"], run["vout"])
+
+
+@pytest.mark.parametrize("name", ["tones_garbled.txt", "tones_noheader.txt", "tones_short.txt", "absent.txt"])
+def test_bad_files_fail(name):
+    with pytest.raises(tones.MeasureError):
+        tones.read_columns(CASES / name)
+
+
+def test_command_fails_without_files(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_FLO="698e6")
+    done = subprocess.run([sys.executable, str(Path(tones.__file__)), "filter"], env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "gain_db" not in done.stdout
+
+
+def test_command_prints_blocker_figures(tmp_path):
+    for case, gain in ((0, 3.0), (1, 2.8), (-1, 2.9)):
+        write_columns(tmp_path / f"blocker_{case}", synthesize(lambda offset, gain=gain: gain, (0,), stop=1.5e-6))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_FLO="698e6")
+    done = subprocess.run([sys.executable, str(Path(tones.__file__)), "blocker"], env=environment, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(figures["gain_drop_db"]) == pytest.approx(20 * math.log10(3.0 / 2.8), abs=1e-4)

@@ -22,12 +22,13 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ 2>/dev/null || { echo "xschem wrote no netlist for $*"; cat build/netlist/$*.log; rm -f $@; exit 1; }
 	@echo "netlist $@"
 
-filter: netlists
-	signoff sim signoff/ketnpathfilter.toml filter --corner tt --at flo=698e6 --samples 0
+filter: netlists rtl
+	signoff sim signoff/ketnpathfilter.toml filter --corner tt --at flo=470e6,698e6 --samples 0
 
-test: netlists
+test: netlists rtl
 	python3 -m pytest -q tests
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build spec

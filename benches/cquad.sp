@@ -28,8 +28,8 @@ con outn 0 60f
 
 .control
 run
-let cp = -imag(i(vxp)) / (2 * pi * frequency * 0.5)
-let cp_ff = cp[0] * 1e15
+let cp = -imag(i(vxp)) / (2 * pi * real(frequency) * 0.5)
+let cp_ff = cp * 1e15
 echo "cp_ff = $&cp_ff"
 .endc
 .end

@@ -90,30 +90,38 @@ def crossings(time, values, level, rising):
 
 
 def gate_timing(samples, flo):
-    """Worst overlap and worst gap of adjacent switch gates at Vth, and the pulse count error.
+    """Smallest and largest gap between adjacent switch gates at Vth, and the count of faulty pulses.
 
-    Overlap is positive when gate k+1 rises above Vth before gate k has fallen below it.
+    The gap is negative where gate k+1 rises above Vth before gate k has fallen below it. A faulty
+    pulse is a sliver under half the nominal width, or a missing one.
     """
     time = samples["time"]
     level = float(np.mean(samples["vthn"]))
-    periods = (time[-1] - time[0]) * flo
     gates = [samples[f"g{k}"] for k in range(4)]
     rises = [crossings(time, gate, level, True) for gate in gates]
     falls = [crossings(time, gate, level, False) for gate in gates]
-    count_error = max(abs(len(edges) - periods) for edges in rises)
-    if count_error > 1.5:
-        raise MeasureError(f"a switch gate gives {count_error:.0f} pulses more or fewer than the LO periods")
+    faults = 0
+    for rise, fall in zip(rises, falls):
+        fall = fall[fall > rise[0]] if len(rise) else fall
+        count = min(len(rise), len(fall))
+        widths = fall[:count] - rise[:count]
+        missing = np.round(np.diff(rise) * flo) - 1
+        faults += int(np.sum(widths < 0.125 / flo)) + int(np.sum(missing[missing > 0]))
+        if count < 2:
+            raise MeasureError("a switch gate never pulses")
     handovers = []
     for k in range(4):
         later = rises[(k + 1) % 4]
+        if not len(later):
+            continue
         for fall in falls[k]:
             nearest = later[np.argmin(np.abs(later - fall))]
             if abs(nearest - fall) < 0.125 / flo:
-                handovers.append(fall - nearest)
-    if len(handovers) < 4 * (periods - 2):
-        raise MeasureError("a switch gate has no neighbour edge near one of its falling edges")
+                handovers.append(nearest - fall)
+    if not handovers:
+        raise MeasureError("no switch gate hands over to the next")
     handovers = np.array(handovers)
-    return {"overlap_ps": handovers.max() * 1e12, "gap_ps": -handovers.min() * 1e12, "vth_v": level}
+    return {"gap_min_ps": handovers.min() * 1e12, "gap_max_ps": handovers.max() * 1e12, "pulse_faults": faults, "vth_v": level}
 
 
 def filter_figures(upper, lower, flo):
@@ -137,8 +145,9 @@ def filter_figures(upper, lower, flo):
         "rejection_upper_db": rejection_upper,
         "rejection_lower_db": rejection_lower,
         "idd_ma": 1e3 * (np.mean(upper["idd"]) + np.mean(lower["idd"])) / 2,
-        "overlap_ps": max(one["overlap_ps"] for one in timing),
-        "gap_ps": max(one["gap_ps"] for one in timing),
+        "gap_min_ps": min(one["gap_min_ps"] for one in timing),
+        "gap_max_ps": max(one["gap_max_ps"] for one in timing),
+        "pulse_faults": max(one["pulse_faults"] for one in timing),
         "vth_v": timing[0]["vth_v"],
     }
 

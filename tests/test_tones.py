@@ -108,18 +108,32 @@ def test_gate_overlap_and_gap_signs():
     pole = pole_for_width(1.6e6)
     overlapping = tones.filter_figures(*filter_runs(single_pole(2.0, pole), overlap=6e-12), FLO)
     gapped = tones.filter_figures(*filter_runs(single_pole(2.0, pole), overlap=-8e-12), FLO)
-    assert overlapping["overlap_ps"] == pytest.approx(6.0, abs=0.3)
-    assert overlapping["gap_ps"] == pytest.approx(-6.0, abs=0.3)
-    assert gapped["overlap_ps"] == pytest.approx(-8.0, abs=0.3)
-    assert gapped["gap_ps"] == pytest.approx(8.0, abs=0.3)
+    assert overlapping["gap_min_ps"] == pytest.approx(-6.0, abs=0.3)
+    assert overlapping["gap_max_ps"] == pytest.approx(-6.0, abs=0.3)
+    assert gapped["gap_min_ps"] == pytest.approx(8.0, abs=0.3)
+    assert gapped["gap_max_ps"] == pytest.approx(8.0, abs=0.3)
 
 
-def test_sliver_is_refused():
+def test_gap_extremes_in_both_orders():
+    upper, lower = filter_runs(single_pole(2.0, pole_for_width(1.6e6)), overlap=-8e-12)
+    wide_upper, wide_lower = filter_runs(single_pole(2.0, pole_for_width(1.6e6)), overlap=-14e-12)
+    for first, second in ((upper, wide_lower), (wide_upper, lower)):
+        figures = tones.filter_figures(first, second, FLO)
+        assert figures["gap_min_ps"] == pytest.approx(8.0, abs=0.3)
+        assert figures["gap_max_ps"] == pytest.approx(14.0, abs=0.3)
+
+
+def test_sliver_and_missing_pulse_are_counted():
     upper, lower = filter_runs(single_pole(2.0, pole_for_width(1.6e6)))
-    sliver = (upper["time"] % (1 / FLO) > 0.6 / FLO) & (upper["time"] % (1 / FLO) < 0.62 / FLO)
-    upper["g0"] = np.where(sliver, 1.8, upper["g0"])
-    with pytest.raises(tones.MeasureError):
-        tones.filter_figures(upper, lower, FLO)
+    clean = tones.filter_figures(upper, lower, FLO)
+    phase = upper["time"] % (1 / FLO)
+    upper["g0"] = np.where((phase > 0.6 / FLO) & (phase < 0.62 / FLO), 1.8, upper["g0"])
+    period = (upper["time"] > 1.0e-6) & (upper["time"] < 1.0e-6 + 1 / FLO)
+    lower["g2"] = np.where(period, 0.0, lower["g2"])
+    lower_only = tones.gate_timing(tones.window(lower, tones.SETTLE, tones.FILTER_WINDOW), FLO)
+    assert clean["pulse_faults"] == 0
+    assert lower_only["pulse_faults"] == 1
+    assert tones.filter_figures(upper, lower, FLO)["pulse_faults"] >= 1396
 
 
 def test_no_one_db_point_fails():

@@ -8,7 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .DEFAULT_GOAL := all
 -include rtl/rtl.mk
 
-.PHONY: all netlists filter test clean
+GENERATED := squarer divider pulsegen
+
+.PHONY: all netlists schematics filter test clean
 
 all: filter
 
@@ -22,10 +24,17 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ 2>/dev/null || { echo "xschem wrote no netlist for $*"; cat build/netlist/$*.log; rm -f $@; exit 1; }
 	@echo "netlist $@"
 
+# leaves drawn by script; the committed copies must equal these
+schematics: $(GENERATED:%=build/schematics/%.sch)
+
+build/schematics/%.sch: cells/generate/%.py cells/generate/schgen.py
+	@mkdir -p build/schematics
+	cd cells/generate && python3 $*.py ../../$@
+
 filter: netlists rtl
 	signoff sim signoff/ketnpathfilter.toml filter --corner tt --at flo=470e6,698e6 --samples 0
 
-test: netlists rtl
+test: netlists rtl schematics
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

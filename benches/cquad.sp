@@ -16,13 +16,19 @@ xdut rfp rfn outp outn lo2p lo2n off off off
 + tm off off off off off off off off off off
 + fa sa fb sb vdd 0 ketnpathfilter
 
-* pads and the Gm's next stage
+* pads
 cfa fa 0 1p
 csa sa 0 1p
 cfb fb 0 1p
 csb sb 0 1p
-cop outp 0 60f
-con outn 0 60f
+
+* next stage: the mixer quad's translated load, 1 kOhm through 20 pF, and its switches
+ccp outp lxp 20p
+ccn outn lxn 20p
+rlxp lxp 0 1k
+rlxn lxn 0 1k
+cswp outp 0 40f
+cswn outn 0 40f
 
 .ac lin 1 {flo} {flo}
 

@@ -1,0 +1,136 @@
+"""Small writer of xschem leaf schematics in the format of cells/quad.sch."""
+
+import os
+import sys
+
+FET_ATTR = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
+            'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
+            'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" sa=0 sb=0 sd=0')
+
+
+def fmt(v):
+    s = ('%.3f' % v).rstrip('0').rstrip('.')
+    return s
+
+
+class Sheet:
+    def __init__(self):
+        self.texts = []
+        self.comps = []
+        self.nlab = 0
+        self.nport = 0
+        self.port_y = -200
+        self.col_x = 0
+        self.y = -200
+        self.names = set()
+
+    # placement
+    def group(self, title):
+        """Start a new column with a heading."""
+        if self.comps or self.texts:
+            self.col_x += 700
+        self.y = -200
+        self.texts.append('T {%s} %d %d 0 0 0.3 0.3 {}' % (title, self.col_x - 40, self.y - 80))
+
+    def next_slot(self):
+        if self.y > 2600:
+            self.col_x += 700
+            self.y = -200
+        x, y = self.col_x, self.y
+        self.y += 140
+        return x, y
+
+    def label(self, x, y, net):
+        self.nlab += 1
+        self.comps.append('C {devices/lab_pin.sym} %d %d 0 0 {name=l%d lab=%s}' % (x, y, self.nlab, net))
+
+    def port(self, kind, net):
+        self.nport += 1
+        sym = {'in': 'ipin', 'out': 'opin', 'io': 'iopin'}[kind]
+        self.comps.append('C {devices/%s.sym} -400 %d 0 0 {name=p%d lab=%s}' % (sym, self.port_y, self.nport, net))
+        self.port_y += 40
+
+    def note(self, x, y, text):
+        self.texts.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (text, x + 60, y - 25))
+
+    def _uniq(self, name):
+        assert name not in self.names, name
+        self.names.add(name)
+
+    # devices
+    def fet(self, kind, name, d, g, s, b, W, why, L=0.15, nf=1):
+        self._uniq(name)
+        x, y = self.next_slot()
+        model = 'nfet_01v8' if kind == 'n' else 'pfet_01v8'
+        self.comps.append('C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=%s L=%s W=%s nf=%d mult=1 %s model=%s spiceprefix=X}'
+                          % (model, x, y, name, fmt(L), fmt(W), nf, FET_ATTR, model))
+        if kind == 'n':
+            self.label(x + 20, y - 30, d)
+            self.label(x + 20, y + 30, s)
+        else:
+            self.label(x + 20, y - 30, s)
+            self.label(x + 20, y + 30, d)
+        self.label(x - 20, y, g)
+        self.label(x + 20, y, b)
+        self.note(x, y, why)
+
+    def nfet(self, name, d, g, s, W, why, **kw):
+        self.fet('n', name, d, g, s, 'vss', W, why, **kw)
+
+    def pfet(self, name, d, g, s, W, why, **kw):
+        self.fet('p', name, d, g, s, 'vdd', W, why, **kw)
+
+    def cap(self, name, c0, c1, W, L, why):
+        self._uniq(name)
+        x, y = self.next_slot()
+        self.comps.append('C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=%s model=cap_mim_m3_1 W=%s L=%s MF=1 spiceprefix=X}'
+                          % (x, y, name, fmt(W), fmt(L)))
+        self.label(x, y - 30, c0)
+        self.label(x, y + 30, c1)
+        self.note(x, y, why)
+
+    def res(self, name, p, m, b, L, why, W=0.35):
+        self._uniq(name)
+        x, y = self.next_slot()
+        self.comps.append('C {sky130_fd_pr/res_high_po.sym} %d %d 0 0 {name=%s W=%s L=%s model=res_high_po spiceprefix=X mult=1}'
+                          % (x, y, name, fmt(W), fmt(L)))
+        self.label(x, y - 30, p)
+        self.label(x, y + 30, m)
+        self.label(x - 20, y, b)
+        self.note(x, y, why)
+
+    # gates
+    def inv(self, name, a, y, wn, wp, why_n, why_p, L=0.15):
+        self.pfet('MP' + name, y, a, 'vdd', wp, why_p, L=L)
+        self.nfet('MN' + name, y, a, 'vss', wn, why_n, L=L)
+
+    def nand(self, name, ins, y, wn, wp, why_n, why_p):
+        """ins[0] sits at the top of the stack, next to the output."""
+        for k, a in enumerate(ins):
+            self.pfet('MP%s_%d' % (name, k), y, a, 'vdd', wp, why_p)
+        node = y
+        for k, a in enumerate(ins):
+            low = 'vss' if k == len(ins) - 1 else '%s_s%d' % (name.lower(), k)
+            self.nfet('MN%s_%d' % (name, k), node, a, low, wn, why_n)
+            node = low
+
+    def nor(self, name, ins, y, wn, wp, why_n, why_p):
+        """ins[0] sits at the bottom of the stack, next to the output."""
+        for k, a in enumerate(ins):
+            self.nfet('MN%s_%d' % (name, k), y, a, 'vss', wn, why_n)
+        node = y
+        for k, a in enumerate(ins):
+            high = 'vdd' if k == len(ins) - 1 else '%s_s%d' % (name.lower(), k)
+            self.pfet('MP%s_%d' % (name, k), node, a, high, wp, why_p)
+            node = high
+
+    def tg(self, name, a, b, gn, gp, wn, wp, why_n, why_p):
+        self.nfet('MN' + name, a, gn, b, wn, why_n)
+        self.pfet('MP' + name, b, gp, a, wp, why_p)
+
+    def write(self, path):
+        head = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
+        head.append('T {Generated by cells/generate/%s from its sizes: edit the script, not this file} -400 -400 0 0 0.3 0.3 {}'
+                    % os.path.basename(sys.argv[0]))
+        with open(path, 'w') as f:
+            f.write('\n'.join(head + self.texts + self.comps) + '\n')

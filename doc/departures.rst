@@ -1,0 +1,49 @@
+Departures from the architecture plan
+=====================================
+
+The first cut follows the architecture plan except where a simulation showed that the plan's circuit
+would not work, or where a review case asked for a change. Each change is listed here with its
+reason.
+
+Gm with split gates
+-------------------
+
+The plan's Gm is a pair of plain inverters biased at their trip point by R_F. At ss_cold the two
+thresholds add up to about the 1.62 V supply, so both devices sit below threshold and the Gm drew
+21 uA with a gain of -7.6 dB (see the note on the Gm self-bias at ss_cold). Each inverter now has
+its nfet and pfet gates coupled through their own 1 pF C_C. The nfet gate is still biased from the
+output by R_F, and the pfet gate takes its bias through R_P from a diode mirror fed by a resistor.
+The cell is still an inverter-type Gm with high-value bias resistors, and a resistor reference has
+no zero-current state, so no start-up circuit is needed.
+
+Cross-coupled capacitors from each output to the opposite inverter's gates cancel most of the
+Miller capacitance. Without them the Gm added 87 to 95 fF to each quad node.
+
+Switch resistance
+-----------------
+
+The plan expected about 45 Ohm from a 10 um switch. The testmux bench reads 96 Ohm at tt, 100 Ohm at
+ss_cold and 117 Ohm at ff_hot. The switches were kept at 10 um, because the quad-node capacitance is
+the tighter budget. The extra resistance lowers the signal conductance of each path by about 8%,
+which the baseband capacitance absorbs. The spread between corners is 20%, against the plan's 10%.
+
+LO drivers
+----------
+
+The final LO driver of each phase is an nfet of 8 um and a pfet of 16 um, after a first stage of
+3 um and 6 um. The plan's smaller drivers gave 10-90% edges near 67 ps at the switch gates at tt.
+
+Load quad
+---------
+
+The load quad is a second instance of the quad cell. Its driver inputs are fed through 50 Ohm from
+copies of the IP's four pulse-generator outputs, so its own drivers give it the same switch-gate
+timing as the IP at every corner. This is how the receiver's mixer shares the LO.
+
+LO chain
+--------
+
+The divider is clocked from the replica-mux outputs, the same edges that reach the AND gates, so the
+clean window is counted from those edges (review case R3). The two squarer outputs are tied by a pair
+of weak cross-coupled inverters, so their crossings stay together when a corner moves both duties
+the same way (review case R4).

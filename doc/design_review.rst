@@ -22,13 +22,13 @@ is listed in the project's pending list.
      - blocks a requirement
      - C_p budget of 50 fF per side (70 fF at most), C_BB chosen at the centre of the corner
        window, switches of 10 um with the quad node on their shared drain
-     - rows rejection and width at every corner; goal cquad.cp_ff
+     - rows rejection and width at every corner; project row quad_node_cap
    * - 2
      - The LO delay D moves 0.65 to 2.1 times typical over corners, so a D trimmed to T/8 opens a
        sliver in the next phase at ss_cold.
      - blocks a requirement at ss_cold
      - D fixed near 100 ps at tt, inside the clean window at both band edges
-     - filter bench pulse count and gate timing at every corner; pulsegen bench
+     - project row lo_pulses (filter bench) at every corner; pulsegen bench
    * - 3
      - A 35 ps delay step is one inverter, so odd codes invert the delayed clock and cut every pulse.
      - blocks a requirement
@@ -39,7 +39,7 @@ is listed in the project's pending list.
        1 dB of rejection at 698 MHz.
      - blocks a requirement
      - the code opens a gap of tau, with no overlap at Vth and a gap under 10 ps
-     - filter bench overlap_ps and gap_ps at every corner; row main_mismatch
+     - project rows lo_overlap and lo_gap (filter bench) at every corner; row main_mismatch
    * - 5
      - The blocker was applied above the LO only, while the lower side rejects up to 2.4 dB less.
      - can hide a failing row
@@ -80,8 +80,9 @@ is listed in the project's pending list.
      - The Gm loads the quad node with about 56 fF, not 10 fF, because 4 mS cannot come with 10 fF
        of gate capacitance. C_p then reaches 96 fF and ff_hot at 698 MHz misses 5 dB.
      - blocks a requirement at corners
-     - see below
-     - goal cquad.cp_ff; rows rejection and width at every corner
+     - The case held for the plan's Gm, which added 87 to 95 fF. Cross-coupled capacitors now cancel
+       most of the Miller term, and the node reads 38 to 43 fF at tt and ss_cold and 64 fF at ff_hot
+     - project row quad_node_cap (cquad bench) at every corner; rows rejection and width
    * - R2
      - The model has no same-corner source for C_BB and C_p, so a 0.85 dB model error can pass
        agreement and overstate IIP3 by 1.35 dB.
@@ -92,11 +93,15 @@ is listed in the project's pending list.
      - The replica-mux delay M is missing from the divider window. With M above D a false pulse
        appears at each handover.
      - blocks a requirement
-     - see below
-     - pulsegen bench; filter bench pulse count
+     - The case held: with the divider on ck and ckb the pulsegen bench showed seven pulses a period at
+       tt, 698 MHz. The divider is now clocked from the replica-mux outputs, and four clean pulses
+       remain
+     - pulsegen bench; project row lo_pulses (filter bench) at every corner
    * - R4
      - Two separate squarers move their duty the same way at a corner, so a 52% duty leaves
        both clocks high for 14 ps at 698 MHz.
      - blocks a requirement
-     - see below
-     - pulsegen bench; filter bench overlap_ps and gap_ps
+     - Still open. Weak cross-coupled inverters did not hold the crossing (-4.5 to +17 ps over
+       corners). Each pulse now starts on the same source edge that ended the one before, which
+       removes most of the duty error, and the codes meet the no-overlap rule at every corner
+     - project rows lo_overlap and lo_gap (filter bench) at every corner

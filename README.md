@@ -23,6 +23,34 @@ phase on.
 
 RESULTS
 
+## Blocks
+
+| Cell | What it is |
+|---|---|
+| squarer | two AC-coupled self-biased inverters with buffers, from the 2xLO sine, giving ck and ckb |
+| divider | static master-slave divide-by-two of transmission-gate latches, clocked from the replica-mux outputs |
+| pulsegen | NAND-based 25% generator; a six-step delay mux set by dly0..dly2 sets the pulse width |
+| quad | eight 10 um nfet switches with the four final LO drivers |
+| mimarray | four baseband capacitors of cap_mim_m3_1 units |
+| gm | AC-coupled inverter Gm with split nfet and pfet gates, Miller cancellation and the quad-node bias resistors |
+| testmux | twelve nfet force and sense gates from the pads to the quad and baseband nodes |
+| sequencer | SystemVerilog, one state per tester strobe, holds one phase on in test mode |
+
+The leaves are xschem schematics in `cells/`. The squarer, divider and pulse generator are drawn by the
+scripts in `cells/generate/`, and the committed schematics must equal what the scripts write.
+`cells/lochain.spice` and `cells/ketnpathfilter.spice` connect the leaves, with estimated wire loads.
+The pulse-width codes, one per band edge for every corner, are in `benches/lo_codes.spice`.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| lo2p, lo2n | in | 2xLO sine, 940 to 1396 MHz, AC-coupled inside |
+| rfp, rfn | in | quad node at 0 V, driven AC-coupled from the LNA |
+| outp, outn | out | Gm output near vdd/2, inverted against rfp and rfn |
+| dly0..dly2 | in | pulse-width code |
+| tm, hold0..hold3, rsel0, rsel1, bsel0..bsel3 | in | test mode, from the sequencer |
+| fa, sa, fb, sb | analog | force and sense pads of the test mux |
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on every machine of this project, as

@@ -2,8 +2,9 @@ Width at ss_cold against rejection at ff_hot
 ============================================
 
 With C_BB of 55 units (100 pF at typical) the filter bench gave these figures on the whole circuit,
-at the codes of the LO include file (runs in build/me of the first integration, one corner and
-band edge at a time):
+at the codes of the LO include file. Each figure comes from one run of
+``signoff sim signoff/ketnpathfilter.toml filter --corner CORNER --at flo=FLO --samples 0`` on the
+netlists of the commit that brought in the LO chain:
 
 .. list-table::
    :header-rows: 1

@@ -10,20 +10,23 @@ Gm with split gates
 
 The plan's Gm is a pair of plain inverters biased at their trip point by R_F. At ss_cold the two
 thresholds add up to about the 1.62 V supply, so both devices sit below threshold and the Gm drew
-21 uA with a gain of -7.6 dB (see the note on the Gm self-bias at ss_cold). Each inverter now has
+21 uA with a gain of -7.6 dB in the gm block bench (see the note on the Gm self-bias at ss_cold). Each inverter now has
 its nfet and pfet gates coupled through their own 1 pF C_C. The nfet gate is still biased from the
 output by R_F, and the pfet gate takes its bias through R_P from a diode mirror fed by a resistor.
 The cell is still an inverter-type Gm with high-value bias resistors, and a resistor reference has
 no zero-current state, so no start-up circuit is needed.
 
 Cross-coupled capacitors from each output to the opposite inverter's gates cancel most of the
-Miller capacitance. Without them the Gm added 87 to 95 fF to each quad node.
+Miller capacitance. Without them the Gm added 87 to 95 fF to each quad node in the gm block bench at
+tt and ff_hot. With them the cquad bench of the CI run of commit f72795a reads 38 to 65 fF for the
+whole node over corners.
 
 Switch resistance
 -----------------
 
 The plan expected about 45 Ohm from a 10 um switch. The testmux bench reads 96 Ohm at tt, 100 Ohm at
-ss_cold and 117 Ohm at ff_hot. The switches were kept at 10 um, because the quad-node capacitance is
+ss_cold and 117 Ohm at ff_hot (switch resistance at the switch itself, testmux bench run at each
+corner with signoff sim). The switches were kept at 10 um, because the quad-node capacitance is
 the tighter budget. The extra resistance lowers the signal conductance of each path by about 8%,
 which the baseband capacitance absorbs. The spread between corners is 20%, against the plan's 10%.
 
@@ -31,7 +34,8 @@ LO drivers
 ----------
 
 The final LO driver of each phase is an nfet of 8 um and a pfet of 16 um, after a first stage of
-3 um and 6 um. The plan's smaller drivers gave 10-90% edges near 67 ps at the switch gates at tt.
+3 um and 6 um. The plan's smaller drivers gave 10-90% edges near 67 ps at the switch gates at tt, in a filter
+experiment on the quad alone with ideal phases.
 
 Load quad
 ---------

@@ -21,7 +21,61 @@ phase on.
 
 ## Results
 
-RESULTS
+The table below is `build/signoff/ketnpathfilter/spec/table.md` of one run of `.ci/run` on commit
+f72795a, in a fresh clone with an empty HOME, whose verdict was SIGNOFF OPEN. Every figure is from the
+schematic netlists with estimated wire loads, at 470 and 698 MHz where a row names them. Nothing is
+drawn or extracted yet, so the row on the extracted core is judged on the schematic. Rows that are not
+measured belong to parts not built yet, and they stand in `signoff/pending` with the width row and the
+project's two LO timing rows.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| whole filter on transistors with its LO chain running: rejection at 3 MHz offset, typical | at least 5 | 6.7383 | dB | tt flo=698000000.0 | 6.7383 | 6.8164 | met on the schematic |
+| whole filter on transistors with its LO chain running: rejection at 3 MHz offset, every corner | at least 5 | 5.7057 | dB | ff_hot flo=698000000.0 | 5.7057 | 7.5304 | met on the schematic |
+| rejection at 3 MHz offset over a short fixed-seed mismatch run (LO skew and switch matching), 698 MHz | at least 5 | 6.6739 | dB | tt flo=698000000.0 sample 1 | 6.6739 | 6.7659 | met on the schematic |
+| gain from source EMF to Gm output at the LO frequency, test mux off; transistors, every corner | at least 8 | 10.915 | dB | ff_hot flo=698000000.0 | 10.915 | 12.84 | met on the schematic |
+| width within 1 dB of centre gain; transistors, every corner | at least 1.4 | 1.273 | MHz | ss_cold flo=470000000.0 | 1.273 | 1.6248 | missed on the schematic |
+| rejection at 3 MHz offset, worse side; extracted core, every corner | at least 5 | 5.7057 | dB | ff_hot flo=698000000.0 | 5.7057 | 7.5304 | met on the schematic |
+| gain drop under a 0.15 V peak differential blocker 3 MHz off; transistors, every corner | at most 1 | 0.39513 | dB | ss_cold flo=470000000.0 | -0.020615 | 0.39513 | met on the schematic |
+| held-on switch resistance through the test mux against direct, worst switch; transistors, every corner | at most 10 | 1.8945 | % | ff_hot | 1.7866 | 1.8945 | met on the schematic |
+| held-on switch resistance through the test mux against direct, worst switch; mismatch run | at most 10 | 1.8435 | % | tt sample 6 | 1.7859 | 1.8435 | met on the schematic |
+| IIP3 with tones 3 and 5.6 MHz off and IM3 at 400 kHz, peak per tone at the EMF; model | at least 0.32 |  | V |  |  |  | not measured |
+| supply current at 1.8 V, 27 C, 698 MHz, load quad excluded; transistors | at most 12 | 2.6959 | mA | tt flo=698000000.0 | 2.6959 | 2.6959 | met on the schematic |
+| stretch: rejection at 3 MHz offset, typical | at least 7 | 6.7383 | dB | tt flo=698000000.0 | 6.7383 | 6.8164 | missed on the schematic (stretch) |
+| stretch: noise figure over 1 kOhm, an estimate from .noise through the model | at most 6 |  | dB |  |  |  | not measured (stretch) |
+| model against the extracted transistors on 3 MHz rejection, parameters from the same corner | at most 1 |  | dB |  |  |  | not measured |
+| phase margin of the Gm's self-bias loop | at least 60 | 65.88 | deg | ss_cold | 65.88 | 91.31 | met on the schematic |
+| phase margin of the squarer's self-bias loop | at least 60 | 92.43 | deg | ss_cold | 92.43 | 95.11 | met on the schematic |
+| time from the supply reaching 90% until the Gm output common mode is within 2% of its final value | at most 1000 | 352.8 | ns | ss_cold | 228.2 | 352.8 | met on the schematic |
+| time from the supply reaching 90% until both squarer outputs swing rail to rail within 10% | at most 1000 | 10.03 | ns | ss_cold | 0.716 | 10.03 | met on the schematic |
+| self-checking bench of the sequencer against its reference model | at most 0 |  |  |  |  |  | not measured |
+| outputs that are unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| routing and DRC violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| quad-node capacitance per side with every switch off: switches, Gm, test gates, bias and wiring | at most 70 | 64.614 | fF | ff_hot flo=698000000.0 | 37.834 | 64.614 | met on the schematic |
+| smallest gap between adjacent switch gates at Vth, whole filter; negative is an overlap | at least 0 | -6.5181 | ps | ff_hot flo=698000000.0 | -6.5181 | 4.9847 | missed on the schematic |
+| largest gap between adjacent switch gates at Vth, whole filter | at most 10 | 18.045 | ps | tt flo=470000000.0 | 5.9468 | 18.045 | missed on the schematic |
+| slivers and missing pulses on the switch gates over the filter window | at most 0 | 0 |  | tt flo=470000000.0 | 0 | 0 | met on the schematic |
+
+At typical the filter has 12.5 to 12.8 dB of gain and 6.7 to 6.8 dB of rejection at 3 MHz, with the
+1 dB band from -0.74 to +0.70 MHz at 698 MHz. The width misses 1.4 MHz at ss_cold, where the MIM
+capacitance is 12% high, and the note on the width window gives the analysis and the next attempts.
+
+CPU time in that run, one thread a simulation with eight at a time on 8 cores:
+
+| Bench | Runs | Minutes a run | Minutes in all |
+|---|---|---|---|
+| filter | 11 | 25 to 33 | 326 |
+| blocker | 6 | 23 to 28 | 149 |
+| startup | 3 | 3.1 to 4.4 | 12 |
+| testmux | 13 | 0.1 to 0.2 | 2.2 |
+| stability | 3 | under 0.1 | 0.1 |
+| cquad | 6 | under 0.1 | 0.1 |
+
+The whole `.ci/run` took 78 minutes, well over the 30 minutes it aims at. The filter bench records
+about 43,000 timepoints per microsecond, and the pulse generator's 376 transistors are most of the
+circuit, so a smaller delay mux is the first place to recover time.
 
 ## Blocks
 

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """Start-up times after the supply ramp: Gm output common mode settled, squarer outputs at full swing."""
 
-import math
 import os
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from wrdata import MeasurementError  # noqa: E402
+import wrdata  # noqa: E402
 
 COLUMNS = ["time", "supply", "outp", "outn", "ck", "ckb"]
 SUPPLY_MARK = 0.9
@@ -14,37 +17,8 @@ AVERAGE_PERIODS = 8
 FINAL_WINDOW = 100e-9
 
 
-class MeasurementError(Exception):
-    pass
-
-
 def read_table(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasurementError(f"{path}: too few lines")
-    names = lines[0].split()
-    if names != COLUMNS:
-        raise MeasurementError(f"{path}: columns {' '.join(names)}, expected {' '.join(COLUMNS)}")
-    table = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path}:{number}: not finite")
-        for name, value in zip(names, values):
-            table[name].append(value)
-    time = table["time"]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasurementError(f"{path}: time does not rise")
-    return table
+    return wrdata.read_table(path, COLUMNS, exact=True, strictly_rising=True)
 
 
 def crossing_time(time, values, level):

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """Held-on switch resistance read through the test mux pads, against the same switch read at itself."""
 
-import math
 import os
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from wrdata import MeasurementError  # noqa: E402
+import wrdata  # noqa: E402
 
 STATES = 8
 WINDOW_START = 25e-9
@@ -19,41 +22,8 @@ COLUMNS = (["time", "v(strobe)", "v(vdd)", "v(sa)", "v(sb)", "i(vforce)", "i(vre
            + SELECTS + QUAD_NODES + BASEBAND)
 
 
-class MeasurementError(Exception):
-    pass
-
-
 def read_table(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasurementError(f"{path}: too few lines")
-
-    names = lines[0].split()
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise MeasurementError(f"{path}: missing columns {' '.join(missing)}")
-
-    table = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path}:{number}: not finite")
-        for name, value in zip(names, values):
-            table[name].append(value)
-
-    time = table["time"]
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
-        raise MeasurementError(f"{path}: time runs backwards")
-    return table
+    return wrdata.read_table(path, COLUMNS)
 
 
 def rising_edges(time, values, threshold):

@@ -5,13 +5,14 @@ ketnpathfilter filter: gain, width, rejection and current from two tone sets
 .param side = 1
 .param amp = 10m
 vt0 emf t1 sin(0 {amp} {flo} 0 0 {side > 0 ? 0 : 90})
-vt1 t1 t2 sin(0 {amp} {flo + side*0.5e6} 0 0 0)
-vt2 t2 t3 sin(0 {amp} {flo + side*1.0e6} 0 0 0)
-vt3 t3 t4 sin(0 {amp} {flo + side*1.5e6} 0 0 0)
-vt4 t4 0 sin(0 {amp} {flo + side*3.0e6} 0 0 0)
+vt1 t1 t2 sin(0 {amp} {flo + side*1.0e6} 0 0 0)
+vt2 t2 t3 sin(0 {amp} {flo + side*2.0e6} 0 0 0)
+vt3 t3 0 sin(0 {amp} {flo + side*3.0e6} 0 0 0)
 
-* 0.5 us to settle, then a 2 us window of whole periods; step capped at 25 ps
-.tran 25p 2.5u 0 25p
+* 0.5 us to settle, then a 1 us window of whole periods; step capped at 25 ps
+* Tones 1 MHz apart need no more than 1 us, and the 1 dB points are interpolated in 1/|H|^2
+* against offset squared, which is exact for one pole.
+.tran 25p 1.5u 0 25p
 .save v(outp) v(outn) v(emf) v(vth) i(vdd) v(xdut.xquad.g0) v(xdut.xquad.g1) v(xdut.xquad.g2) v(xdut.xquad.g3)
 
 .control
@@ -21,7 +22,7 @@ foreach run_side 1 -1
   alterparam side = $run_side
   reset
   run
-  let tpoints_per_us = length(time) / 2.5
+  let tpoints_per_us = length(time) / 1.5
   if $run_side > 0
     echo "tpoints_per_us = $&tpoints_per_us"
   end

@@ -47,7 +47,7 @@ ivth 0 vth {0.1u*10/0.15}
 .tran 1p {tstart + 8*tseg} 0 4p
 .save v(vdd) v(vth) v(code) v(freq) v(dly0) v(dly1) v(dly2) i(vdd)
 .save v(xq.g0) v(xq.g1) v(xq.g2) v(xq.g3)
-.save v(xlo.ck) v(xlo.ckb) v(xlo.ckr) v(xlo.ckbr) v(xlo.xpg.ckdn) v(xlo.i) v(xlo.ib) v(xlo.q) v(xlo.qb)
+.save v(xlo.ck) v(xlo.ckb) v(xlo.ckr) v(xlo.ckbr) v(xlo.ckdn) v(xlo.i) v(xlo.ib) v(xlo.q) v(xlo.qb)
 
 .control
 set wr_singlescale
@@ -71,7 +71,7 @@ let ck = v(xlo.ck)
 let ckb = v(xlo.ckb)
 let ckr = v(xlo.ckr)
 let ckbr = v(xlo.ckbr)
-let ckdn = v(xlo.xpg.ckdn)
+let ckdn = v(xlo.ckdn)
 let di = v(xlo.i)
 let dib = v(xlo.ib)
 let dq = v(xlo.q)

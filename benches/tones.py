@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 
 SETTLE = 0.5e-6
-FILTER_WINDOW = 2.0e-6
+FILTER_WINDOW = 1.0e-6
 BLOCKER_WINDOW = 1.0e-6
-OFFSETS = (0.5e6, 1.0e6, 1.5e6, 3.0e6)
+OFFSETS = (1.0e6, 2.0e6, 3.0e6)
 REJECTION_OFFSET = 3.0e6
 ONE_DB = 10 ** 0.1
 
@@ -60,7 +60,7 @@ def phasor(time, values, frequency):
 
 def gain(samples, frequency):
     emf = phasor(samples["time"], samples["vemf"], frequency)
-    if abs(emf) == 0:
+    if abs(emf) < 1e-3 * np.sqrt(np.mean(samples["vemf"] ** 2)):
         raise MeasureError(f"no source tone at {frequency:.6g} Hz")
     return phasor(samples["time"], samples["vout"], frequency) / emf
 

@@ -1,6 +1,7 @@
 * ketnpathfilter top level
 * Leaves come from build/netlist (xschem) and cells/lochain.spice.
-* Wire loads are estimates for the nets between blocks, until the core is drawn.
+* The quad, MIM array and test mux are simulated from their extracted layouts, which carry their
+* own quad-node and baseband wiring. Nets to the blocks that are not drawn keep estimated loads.
 
 .subckt ketnpathfilter rfp rfn outp outn lo2p lo2n dly0 dly1 dly2
 + tm hold0 hold1 hold2 hold3 rsel0 rsel1 bsel0 bsel1 bsel2 bsel3
@@ -19,13 +20,9 @@ xmim bb0 bb1 bb2 bb3 vss mimarray
 xgm rfp rfn outp outn vdd vss gm
 xtest rfp rfn bb0 bb1 bb2 bb3 fa sa fb sb rsel0 rsel1 bsel0 bsel1 bsel2 bsel3 vss testmux
 
-* quad node and baseband wiring
-cwxp rfp vss 5f
-cwxn rfn vss 5f
-cwb0 bb0 vss 10f
-cwb1 bb1 vss 10f
-cwb2 bb2 vss 10f
-cwb3 bb3 vss 10f
+* quad node to the Gm, and the Gm outputs
+cwxp rfp vss 3f
+cwxn rfn vss 3f
 cwop outp vss 5f
 cwon outn vss 5f
 .ends

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {test gates at the quad node, 1.8 fF a side with every gate off} -40 -300 0 0 0.3 0.3 {}
-T {W 2 nf 2: about 550 Ohm at full Vgs, so fa stays near 0.25 V at 200 uA. The shared middle diffusion, the small one, faces xp and xn} 620 -240 0 0 0.2 0.2 {}
-T {W 0.42: minimum, about 2.9 kOhm. Two in series with a 1 MOhm meter read 0.6% low, and xp and xn see the least junction} 620 -200 0 0 0.2 0.2 {}
+T {W 2 nf 2: 517 Ohm at full Vgs at tt, 535 at ss_cold, so fa stays near 0.23 V at 200 uA through both force gates and a switch. The shared middle diffusion, the small one, faces xp and xn} 620 -240 0 0 0.2 0.2 {}
+T {W 0.42: minimum, 2.8 kOhm at tt and 3.1 at ss_cold. Two in series with a 1 MOhm meter read 0.6% low, and xp and xn see the least junction} 620 -200 0 0 0.2 0.2 {}
 T {test gates at the baseband nodes} -40 40 0 0 0.3 0.3 {}
 T {W 2 nf 2: as on the quad side. bb carries 100 pF, so its junction costs nothing} 620 100 0 0 0.2 0.2 {}
 T {W 0.42: minimum, as on the quad side} 620 140 0 0 0.2 0.2 {}

@@ -18,17 +18,25 @@ no zero-current state, so no start-up circuit is needed.
 
 Cross-coupled capacitors from each output to the opposite inverter's gates cancel most of the
 Miller capacitance. Without them the Gm added 87 to 95 fF to each quad node in the gm block bench at
-tt and ff_hot. With them the cquad bench of the CI run of commit f72795a reads 38 to 65 fF for the
-whole node over corners.
+tt and ff_hot. In the first cut they were MIM capacitors alone, and the node read 38 to 65 fF over
+corners in the CI run of commit f72795a. The cancellation now pairs a smaller MIM with a dummy nfet
+whose overlap follows the device, and the nfets are at L 0.18 so that the gain holds at ff_hot
+(note "Gm input capacitance at ff_hot").
 
 Switch resistance
 -----------------
 
 The plan expected about 45 Ohm from a 10 um switch. The testmux bench reads 96 Ohm at tt, 100 Ohm at
 ss_cold and 117 Ohm at ff_hot (switch resistance at the switch itself, testmux bench run at each
-corner with signoff sim). The switches were kept at 10 um, because the quad-node capacitance is
+corner with signoff sim, schematic netlists). The switches were kept at 10 um, because the quad-node capacitance is
 the tighter budget. The extra resistance lowers the signal conductance of each path by about 8%,
 which the baseband capacitance absorbs. The spread between corners is 20%, against the plan's 10%.
+
+The extracted quad reads lower, 76 Ohm at tt and ss_cold and 98 Ohm at ff_hot in its own
+configuration (quad_ron bench), because Magic's extraction writes no nrd and nrs, which on the
+schematic add about 14 Ohm of diffusion resistance in the kit's models. The extracted figure is
+therefore optimistic, which widens the band and lowers the rejection a little in every bench that
+simulates the drawn quad.
 
 LO drivers
 ----------
@@ -48,6 +56,8 @@ LO chain
 --------
 
 The divider is clocked from the replica-mux outputs, the same edges that reach the AND gates, so the
-clean window is counted from those edges (review case R3). The two squarer outputs are tied by a pair
-of weak cross-coupled inverters, so their crossings stay together when a corner moves both duties
-the same way (review case R4).
+clean window is counted from those edges (review case R3). The first cut tied the two squarer
+outputs by a pair of weak cross-coupled inverters (review case R4). The pair is gone, because it
+held the outputs as a latch at ss_cold from a 0.2 V LO, and each pulse now starts on the delayed
+copy of the edge that ended the one before, which removes most of the duty error (note "Squarer
+silent at ss_cold from a 0.2 V LO").

@@ -37,3 +37,11 @@ Which run showed it
 AC runs of the Gm alone without the cross-coupled capacitors, into the same load-quad model as the
 Gm block bench, at tt, ss_cold and ff_hot. The Gm block bench measures the neutralised cell at the
 same corners, 470 and 698 MHz.
+
+Later change
+------------
+
+The sizes above are those of the first cut. The note "Gm input capacitance at ff_hot" gives the
+present cell: nfets at L 0.18, pfets of W 32, smaller MIM cross capacitors and a dummy nfet on
+each nfet gate whose overlap follows the device's own Cgd, which hold the ff_hot input capacitance
+within 7.3 fF of tt.

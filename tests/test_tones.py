@@ -23,7 +23,7 @@ def pole_for_width(width):
     return (width / 2) / math.sqrt(10 ** 0.1 - 1)
 
 
-def synthesize(response, offsets, stop=2.5e-6, centre_phase=0.0, image=0.0, flo=FLO):
+def synthesize(response, offsets, stop=1.5e-6, centre_phase=0.0, image=0.0, flo=FLO):
     """Output and source of tones at flo + offsets, with an optional mirror image of each output tone."""
     time = np.arange(int(round(stop / STEP))) * STEP
     vemf = np.zeros_like(time)
@@ -133,7 +133,7 @@ def test_sliver_and_missing_pulse_are_counted():
     lower_only = tones.gate_timing(tones.window(lower, tones.SETTLE, tones.FILTER_WINDOW), FLO)
     assert clean["pulse_faults"] == 0
     assert lower_only["pulse_faults"] == 1
-    assert tones.filter_figures(upper, lower, FLO)["pulse_faults"] >= 1396
+    assert tones.filter_figures(upper, lower, FLO)["pulse_faults"] >= 698
 
 
 def test_no_one_db_point_fails():

@@ -48,7 +48,7 @@ load-shift: netlists rtl layout
 
 # Recorded once, not in CI: each block's short bench at the crossed corners
 crossings: netlists rtl layout
-	signoff sim benches/crossings.toml cquad stability testmux lochain --corner $(CROSSINGS) --out build/crossings
+	signoff sim benches/crossings.toml cquad stability testmux lochain --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
 
 test: netlists rtl layout
 	python3 -m pytest -q tests

@@ -3,4 +3,4 @@
 *   .param code = {flo < 584e6 ? code470 : code698}
 *   .param bit0 = {code - 2*floor(code/2)}
 *   vdly0 dly0 0 {vdd*bit0}
-.param code470 = 4 code698 = 3
+.param code470 = 3 code698 = 3

@@ -10,6 +10,7 @@ import numpy as np
 SETTLE = 0.5e-6
 FILTER_WINDOW = 1.0e-6
 BLOCKER_WINDOW = 1.0e-6
+ALONE_WINDOW = 0.5e-6
 OFFSETS = (1.0e6, 2.0e6, 3.0e6)
 REJECTION_OFFSET = 3.0e6
 ONE_DB = 10 ** 0.1
@@ -154,7 +155,8 @@ def filter_figures(upper, lower, flo):
 
 def blocker_figures(alone, above, below, flo):
     """Centre gain drop with the blocker above and below, the worse side."""
-    gains = [abs(gain(window(run, SETTLE, BLOCKER_WINDOW), flo)) for run in (alone, above, below)]
+    gains = [abs(gain(window(alone, SETTLE, ALONE_WINDOW), flo))]
+    gains += [abs(gain(window(run, SETTLE, BLOCKER_WINDOW), flo)) for run in (above, below)]
     drops = [20 * math.log10(gains[0] / blocked) for blocked in gains[1:]]
     return {
         "gain_drop_db": max(drops),

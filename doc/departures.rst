@@ -55,8 +55,13 @@ timing as the IP at every corner. This is how the receiver's mixer shares the LO
 LO chain
 --------
 
-The divider is clocked from the replica-mux outputs, the same edges that reach the AND gates, so the
-clean window is counted from those edges (review case R3). The first cut tied the two squarer
+The divider is clocked from the replica outputs, the same edges that reach the AND gates, so the
+clean window is counted from those edges (review case R3). It now takes only ckr, with a local
+complement for its latches, because with ckr and ckbr both the two latches were open together
+whenever the LO stopped and the squarer's outputs sat at the same level, and the divider then rang.
+ckbr drives a dummy inverter of the same size, so the two clocks stay loaded alike. The replicas
+are one-path leaves with the delay mux's path 0 and the same load on their shared node (note "LO
+chain leaves"). The first cut tied the two squarer
 outputs by a pair of weak cross-coupled inverters (review case R4). The pair is gone, because it
 held the outputs as a latch at ss_cold from a 0.2 V LO, and each pulse now starts on the delayed
 copy of the edge that ended the one before, which removes most of the duty error (note "Squarer

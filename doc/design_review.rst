@@ -102,6 +102,107 @@ is listed in the project's pending list.
        both clocks high for 14 ps at 698 MHz.
      - blocks a requirement
      - Still open. Weak cross-coupled inverters did not hold the crossing (-4.5 to +17 ps over
-       corners). Each pulse now starts on the same source edge that ended the one before, which
-       removes most of the duty error, and the codes meet the no-overlap rule at every corner
-     - project rows lo_overlap and lo_gap (filter bench) at every corner
+       corners) and were later removed (R7). The pulse end turned out to come partly from the
+       other clock, so the crossing still enters each handover (R6)
+     - project rows lo_overlap and lo_gap (filter bench) at every corner, lo_overlap_mismatch
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed against the plan's last section. Cases R5 to R11 are the repairs it asked
+for, and 12 to 16 are the cases of that review. Figures come from the runs that each note names,
+and the signed figures from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R5
+     - Width 1.27 MHz at ss_cold at both band edges while ff_hot kept 0.7 dB of rejection margin.
+     - blocks the width row
+     - The Gm holds its gain at ff_hot (nfets L 0.18, dummy-nfet neutralisation), so the ff_hot
+       quad node fell from 72 to 48 fF on the drawn core. Code 3 at both band edges, chosen by the
+       width and rejection rows together. C_BB centred at 48 units (note "Width at ss_cold against
+       rejection at ff_hot", attempts 2 and 3)
+     - rows width and rejection at every corner; project row quad_node_cap
+   * - R6
+     - Rows lo_overlap and lo_gap unmet, and five filter samples cannot show the rule at 3 sigma.
+     - loses margin
+     - Not met. The gap at Vth must be wider at ff_hot than at ss_cold while every delay moves the
+       other way, and seven handover variants did not narrow the corner spread (note "Handover gap
+       moving with the squarer crossing"). Three attempts recorded in that note, the note
+       "Adjacent-gate gap moving with the corner" and the note on the LO chain leaves. A short
+       LO-chain bench holds the overlap at ff_hot as mean less 3 sigma of 30 samples
+     - project rows lo_overlap, lo_gap, lo_overlap_mismatch, all in the pending list
+   * - R7
+     - The squarer did not toggle from 0.2 V peak at ss_cold, 698 MHz.
+     - blocks a requirement
+     - lvt input pair and no cross-coupled pair (note "Squarer silent at ss_cold from a 0.2 V LO").
+       The divider now runs from ckr and its local complement, so it holds still when the LO stops
+       and ck equals ckb
+     - project rows squarer_input and squarer_input_pulses (lochain bench, 0.2 V) at every corner
+       and both band edges
+   * - R8
+     - quad.sch gave about 45 Ohm for a switch that reads 96 to 117 Ohm.
+     - misleads
+     - Corrected, and every figure in the cells' comments checked against a run: the quad's Ron and
+       driver edges (testmux and lochain benches), the test gates' resistance (DC runs of the gates),
+       the Gm's gain and current (gm bench), the MIM array (mimarray configuration)
+     - the comments themselves
+   * - R9
+     - The LO chain was drawn by a schematic writer, and pulsegen was a 376-transistor sheet.
+     - style, CPU
+     - Hand-drawn leaves (decoder, delay mux, replica, phase gate, divider, squarer) instanced from
+       cells/lochain.spice, 220 transistors in the pulse generator (note "LO chain leaves")
+     - pulsegen bench; every LO row
+   * - R10
+     - CI took 78 minutes against an aim of 30.
+     - blocks CI on 2 cores
+     - Fewer LO devices (a filter run fell from 25.6 to 16.8 CPU minutes at tt), and the filter
+       window cut from 2 us to 1 us with tones 1 MHz apart, whose 1 dB points are still exact for
+       one pole. LO skew under mismatch from the short lochain bench
+     - CPU table in the README, from the CI log
+   * - R11
+     - The gain's dependence on the load quad's clock phase was never recorded.
+     - loses margin
+     - make load-shift runs the filter at tt, 698 MHz with the load quad a quarter period late
+       (note "Load quad clocked a quarter period late")
+     - that recorded run
+   * - 12
+     - Crossed corners close the selectivity window: slow and hot at 1.62 V with MIM high narrows the
+       width, fast and cold at 1.98 V with MIM low lowers the rejection.
+     - blocks width or rejection at the crossings
+     - The locked corners stay. The crossings were run once outside CI (make crossings and two
+       filter runs), and a row missed there is listed in the pending list with its figure
+     - the crossed-corner runs in the README
+   * - 13
+     - One more code step to remove the ff_hot overlap opens a wide gap at ss_cold.
+     - loses margin
+     - The codes were chosen by the width and rejection rows at ss_cold and ff_hot: code 3 at both
+       band edges, against code 4 (note "Width at ss_cold against rejection at ff_hot")
+     - rows width and rejection
+   * - 14
+     - Fewer devices alone do not bring CI under 40 minutes.
+     - blocks the CI aim
+     - Shorter filter window, one-path replicas, and LO skew under mismatch from the lochain bench
+       instead of more filter runs
+     - CPU table in the README
+   * - 15
+     - C-only extraction cannot see the strap resistance between switches and capacitors, and a
+       missing via among several cuts is invisible to LVS.
+     - loses margin unseen
+     - Each layout script computes its switch-to-capacitor path resistance from its own geometry and
+       the kit's sheet and via resistances and fails over its share: quad 0.91 Ohm (limit 2), MIM
+       array 2.66 Ohm at its worst unit (limit 3). The layout fault exchanges two baseband labels,
+       which LVS sees
+     - the layout scripts' printed path resistance; the quad configuration's planted fault
+   * - 16
+     - Five filter samples cannot show the no-overlap rule at 3 sigma.
+     - can hide a failing rule
+     - Project row on the lochain bench: 30 samples at ff_hot, mean less 3 sigma
+     - project row lo_overlap_mismatch

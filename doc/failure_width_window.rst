@@ -47,3 +47,66 @@ pole frequency. Cutting C_BB by 9% to 50 units should bring the ss_cold width to
 the ff_hot rejection to about 5.1 dB, which centres the window but leaves almost no margin on either
 row. This is attempt 1 of 3 on the width row. The next attempts are C_BB of 50 units, and removing
 the 6.5 ps gate overlap at ff_hot, 698 MHz, which costs rejection at the corner that limits C_BB.
+
+Attempts 2 and 3
+----------------
+
+Attempt 2 took the ff_hot excess out of the quad-node capacitance before moving C_BB. The Gm's nfets
+went to L 0.18 and a dummy nfet took part of the neutralisation (note "Gm input capacitance at
+ff_hot"), which brought the ff_hot node on the drawn core from 72 to 48 fF at 698 MHz. The drawn
+quad, MIM array and test mux then came in. The array's wiring adds 3.7% to each capacitor, and the
+extracted quad reads its switches 14 Ohm low because the extraction carries no nrd and nrs. With
+55 units and the hand-drawn LO chain, the filter bench on the extracted core read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, MHz
+     - Code 3: width, MHz / rejection, dB
+     - Code 4: width, MHz / rejection, dB
+   * - ss_cold, 470
+     - 1.267 / 7.73
+     - 1.240 / 7.77
+   * - ss_cold, 698
+     - 1.253 / 7.62
+     - 1.219 / 7.61
+   * - ff_hot, 470
+     - 1.578 / 6.11
+     - 1.568 / 6.15
+   * - ff_hot, 698
+     - 1.583 / 6.06
+     - 1.572 / 6.09
+
+Code 3 widens ss_cold by 2 to 3% and costs ff_hot 0.03 to 0.04 dB against code 4, so code 3 was
+taken at both band edges (review row 13). The ff_hot rejection now had 1.06 dB of margin.
+
+Attempt 3 centred C_BB between the two rows. Scaling the pole from these figures gave 49 units
+for both rows just met. The runs gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Units
+     - ss_cold 470: width, MHz
+     - ss_cold 698: width, MHz
+     - ff_hot 470: rejection, dB
+     - ff_hot 698: rejection, dB
+   * - 49
+     - 1.406
+     - 1.393
+     - 5.49
+     - 5.44
+   * - 48
+     - not run
+     - 1.421
+     - not run
+     - 5.32
+
+The array now has 48 units a capacitor (87.3 pF on the schematic, 90.8 pF extracted at tt), which
+meets the width with 1.5% of margin at ss_cold, 698 MHz, and keeps 0.32 dB of rejection margin at
+ff_hot, 698 MHz. Every figure in the two tables comes from one run of ``signoff sim
+signoff/ketnpathfilter.toml filter --samples 0`` at that corner and frequency, on a copy of the
+tree with the unit count and code set (codes through the sweep parameter of a copy of the deck in
+the first table). The signed figures of every corner are those of the CI run named in the README.
+Note that the margin on both rows is small, and that the crossed corners are outside it (see the
+README).

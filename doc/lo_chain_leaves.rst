@@ -237,3 +237,61 @@ The pulsegen bench was also run on the leaves at ss_cold and ff_hot at both band
 first cut at ss_cold at both band edges and at ff_hot at 698 MHz, and the testmux bench on the leaves
 at tt (ron_error_pct 1.79%, as before), which drives test mode through the decoder and the keepers.
 The codes were not changed.
+
+Codes with the present squarer
+------------------------------
+
+With the squarer of repair R7 (lvt input pair) and before the divider took its local clock
+complement, the LO-chain bench (0.4 V peak LO) swept the code at every corner and both band edges.
+Smallest / largest gap at Vth, in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt 470
+     - ss_cold 470
+     - ff_hot 470
+     - tt 698
+     - ss_cold 698
+     - ff_hot 698
+   * - 1
+     - -19.3 / -18.0
+     - -22.2 / -19.2
+     - -27.2 / -26.4
+     - -18.5 / -17.3
+     - -21.8 / -17.5
+     - -23.7 / -22.8
+   * - 2
+     - -10.8 / -9.5
+     - -9.0 / -5.7
+     - -23.2 / -22.5
+     - -9.9 / -8.7
+     - -8.2 / -3.2
+     - -18.6 / -17.9
+   * - 3
+     - -2.4 / -1.2
+     - 2.9 / 6.8
+     - -19.7 / -18.7
+     - -1.3 / -0.2
+     - 3.9 / 10.3
+     - -14.2 / -13.4
+   * - 4
+     - 5.6 / 6.5
+     - 12.6 / 17.1
+     - -16.0 / -14.8
+     - 6.9 / 7.8
+     - 15.7 / 22.8
+     - -10.4 / -9.3
+   * - 5
+     - 12.3 / 12.8
+     - 22.8 / 27.1
+     - -11.5 / -10.2
+     - 14.1 / 14.5
+     - 29.0 / 35.7
+     - -6.4 / -5.1
+
+No code holds the gap between 0 and 10 ps at all three corners: ff_hot overlaps at every code
+while ss_cold opens past 10 ps from code 4 up. This is attempt 2 on the project rows lo_overlap and
+lo_gap. The run was ``signoff sim`` of a copy of the lochain bench with the code as a swept
+parameter, three corners, 470 and 698 MHz, codes 1 to 5.

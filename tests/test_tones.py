@@ -194,3 +194,12 @@ def test_command_prints_blocker_figures(tmp_path):
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
     assert float(figures["gain_drop_db"]) == pytest.approx(20 * math.log10(3.0 / 2.8), abs=1e-4)
+
+
+def test_alone_run_needs_only_half_a_microsecond_of_window():
+    alone = synthesize(lambda offset: 3.0, (0,), stop=1.0e-6)
+    blocked = synthesize(lambda offset: 2.7, (0,), stop=1.5e-6)
+    figures = tones.blocker_figures(alone, blocked, blocked, FLO)
+    assert figures["gain_drop_db"] == pytest.approx(20 * math.log10(3.0 / 2.7), abs=1e-6)
+    with pytest.raises(tones.MeasureError):
+        tones.blocker_figures(synthesize(lambda offset: 3.0, (0,), stop=0.9e-6), blocked, blocked, FLO)

@@ -81,19 +81,23 @@ circuit, so a smaller delay mux is the first place to recover time.
 
 | Cell | What it is |
 |---|---|
-| squarer | two AC-coupled self-biased inverters with buffers, from the 2xLO sine, giving ck and ckb |
-| divider | static master-slave divide-by-two of transmission-gate latches, clocked from the replica-mux outputs |
-| pulsegen | NAND-based 25% generator; a six-step delay mux set by dly0..dly2 sets the pulse width |
-| quad | eight 10 um nfet switches with the four final LO drivers |
-| mimarray | four baseband capacitors of cap_mim_m3_1 units |
-| gm | AC-coupled inverter Gm with split nfet and pfet gates, Miller cancellation and the quad-node bias resistors |
-| testmux | twelve nfet force and sense gates from the pads to the quad and baseband nodes |
+| squarer | two AC-coupled self-biased inverters with an lvt input pair and two buffers, from the 2xLO sine, giving ck and ckb |
+| replica | the undelayed path of the delay mux, one a clock, giving ckr and ckbr |
+| divider | static master-slave divide-by-two of transmission-gate latches, clocked from ckr and its local complement |
+| decoder | dly0..dly2 to six one-hot path selects, codes 6 and 7 read as 5, every select low in test mode |
+| delaymux | six graded paths onto one node, about 8 ps a step at tt, one for each clock |
+| phasegate | pk = NAND2(NAND3(delayed clock inverted, replica clock, divider output), NAND2(holdk, tm)), four of them |
+| quad | eight 10 um nfet switches with the four final LO drivers, drawn |
+| mimarray | four baseband capacitors of 48 cap_mim_m3_1 units each, common centroid with a dummy ring, drawn |
+| gm | AC-coupled inverter Gm with split nfet and pfet gates, neutralised by MIM and dummy-nfet cross capacitors, with the quad-node bias resistors |
+| testmux | twelve nfet force and sense gates from the pads to the quad and baseband nodes, drawn |
 | sequencer | SystemVerilog, one state per tester strobe, holds one phase on in test mode |
 
-The leaves are xschem schematics in `cells/`. The squarer, divider and pulse generator are drawn by the
-scripts in `cells/generate/`, and the committed schematics must equal what the scripts write.
-`cells/lochain.spice` and `cells/ketnpathfilter.spice` connect the leaves, with estimated wire loads.
-The pulse-width codes, one per band edge for every corner, are in `benches/lo_codes.spice`.
+The leaves are xschem schematics in `cells/`, drawn by hand with a size reason beside each device.
+`cells/lochain.spice` and `cells/ketnpathfilter.spice` connect them. The quad, the MIM array and the
+test mux are drawn by the scripts in `layout/` and every bench simulates their C-only extraction. The
+nets to the blocks that are not drawn keep estimated wire loads. The pulse-width code, 3 at both band
+edges for every corner, is in `benches/lo_codes.spice`.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -105,6 +109,28 @@ The pulse-width codes, one per band edge for every corner, are in `benches/lo_co
 | tm, hold0..hold3, rsel0, rsel1, bsel0..bsel3 | in | test mode, from the sequencer |
 | fa, sa, fb, sb | analog | force and sense pads of the test mux |
 
+## Drawn core
+
+| Block | Size, um | Figure in its own configuration | Switch-to-capacitor path |
+|---|---|---|---|
+| quad | 13.0 x 37.7 | switch on-resistance 76 to 98 Ohm, worst ff_hot (at most 130) | 0.91 Ohm worst, computed by `layout/quad.py` |
+| mimarray | 544 x 557 | spread of the four C_BB 0.15 to 0.19%, worst ff_hot (at most 1); 90.8 pF each at tt | 2.66 Ohm to the worst unit, computed by `layout/mimarray.py` |
+| testmux | 21.3 x 4.8 | capacitance at the quad node 2.36 to 2.55 fF, worst ss_cold (at most 4) | |
+
+![quad](layout/quad.png) ![test mux](layout/testmux.png)
+
+![MIM array](layout/mimarray.png)
+
+Each block has its own configuration of kind analog (`signoff/quad.toml`, `signoff/mimarray.toml`,
+`signoff/testmux.toml`) with DRC, LVS, extraction and one row on the block alone. The figures in the
+table are from `signoff run` of each configuration on the tree of the CI run below, each ending in
+SIGNOFF PASS. Capacitance is
+extracted, resistance is not, so each layout script computes the strap resistance of every
+switch-to-capacitor path from its own geometry and fails past its share of a 5 Ohm budget. Magic's
+extraction writes no nrd and nrs, so the extracted switches read about 14 Ohm below the schematic.
+The planted faults are a test-mux sense gate wired to the force line in the SPICE above the leaves
+(caught by row ron) and two baseband labels exchanged in the quad layout (caught by LVS).
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on every machine of this project, as
@@ -114,16 +140,19 @@ every failing item stands in `signoff/pending` with its reason.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists and runs the filter bench at typical, 470 and 698 MHz |
+| `make` | builds the netlists and layouts and runs the filter bench at typical, 470 and 698 MHz |
 | `make test` | the test suite, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make crossings` | each block's short bench at the crossed corners, recorded once and not in CI |
+| `make load-shift` | the filter at tt, 698 MHz with the load quad clocked a quarter period late, recorded once |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf schematics and the hand-written SPICE above them |
+| `layout/` | the scripts that draw the quad, MIM array and test mux, and their pictures |
 | `benches/` | ngspice decks and their measurement scripts |
 | `rtl/` | the sequencer |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `doc/` | the design review table and notes on design failures |
-| `tests/` | pytest tests of the measurement scripts, with their inputs in `tests/cases/` |
+| `tests/` | pytest tests of the measurement and layout scripts, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |

@@ -5,15 +5,16 @@ and a test mode, for the sub-GHz receiver of a metering chip. It sits between th
 down-conversion mixer and rejects a strong TV carrier 3 MHz away while keeping a 1.4 MHz OFDM
 sub-channel flat. A 25% quadrature passive mixer of eight nfet switches and four baseband MIM
 capacitors appears at the LO as a high-Q tank. An AC-coupled inverter Gm buffers the tank node. The
-LO chain turns a 2xLO sine into four non-overlapping 25% phases whose width is set by a pin code, and
+LO chain turns a 2xLO sine into four 25% phases whose width is set by a pin code, and
 a test mux lets a tester measure each switch by force and sense while a small sequencer holds one
 phase on.
 
 ```
- lo2p,lo2n ──► squarer ──ck,ckb──► divider ──i,q──► pulsegen ──p0..p3──► quad (8 switches + LO drivers)
- (2xLO sine)                                          ▲ dly0..2, tm, hold0..3      │ bb0..bb3
-                                                      │                            ▼
-                                                  sequencer                  mimarray (4 x C_BB)
+ lo2p,lo2n ──► squarer ──ck,ckb──┬─► replicas ──ckr──► divider ──i,q──┐
+ (2xLO sine)                     └─► delay muxes ──ckdn,ckbdn──────────┴─► phase gates ──p0..p3──► quad
+                                       ▲ decoder ◄── dly0..2                ▲ tm, hold0..3     │ bb0..bb3
+                                                                            │                  ▼
+                                                                        sequencer        mimarray (4 x C_BB)
  rfp,rfn ══ quad node (0 V) ══ C_C ══► gm ══► outp,outn (to the mixer quad)
                 ║
             testmux ◄── rsel0..1, bsel0..3 ──► fa, sa, fb, sb pads
@@ -22,60 +23,82 @@ phase on.
 ## Results
 
 The table below is `build/signoff/ketnpathfilter/spec/table.md` of one run of `.ci/run` on commit
-f72795a, in a fresh clone with an empty HOME, whose verdict was SIGNOFF OPEN. Every figure is from the
-schematic netlists with estimated wire loads, at 470 and 698 MHz where a row names them. Nothing is
-drawn or extracted yet, so the row on the extracted core is judged on the schematic. Rows that are not
-measured belong to parts not built yet, and they stand in `signoff/pending` with the width row and the
-project's two LO timing rows.
+b50b26c, in a fresh clone with an empty HOME, whose verdict was SIGNOFF OPEN, with SIGNOFF PASS for
+the quad, MIM array and test mux in their own configurations. Every bench simulates the quad, the MIM
+array and the test mux from their C-only extraction, and the LO chain and the Gm from their schematic
+netlists, which is why signoff calls each figure "on the schematic". Rows that are not measured
+belong to parts not built yet. They stand in `signoff/pending` with the project's three LO timing
+rows, which three recorded attempts show out of reach with one code per band edge.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole filter on transistors with its LO chain running: rejection at 3 MHz offset, typical | at least 5 | 6.7383 | dB | tt flo=698000000.0 | 6.7383 | 6.8164 | met on the schematic |
-| whole filter on transistors with its LO chain running: rejection at 3 MHz offset, every corner | at least 5 | 5.7057 | dB | ff_hot flo=698000000.0 | 5.7057 | 7.5304 | met on the schematic |
-| rejection at 3 MHz offset over a short fixed-seed mismatch run (LO skew and switch matching), 698 MHz | at least 5 | 6.6739 | dB | tt flo=698000000.0 sample 1 | 6.6739 | 6.7659 | met on the schematic |
-| gain from source EMF to Gm output at the LO frequency, test mux off; transistors, every corner | at least 8 | 10.915 | dB | ff_hot flo=698000000.0 | 10.915 | 12.84 | met on the schematic |
-| width within 1 dB of centre gain; transistors, every corner | at least 1.4 | 1.273 | MHz | ss_cold flo=470000000.0 | 1.273 | 1.6248 | missed on the schematic |
-| rejection at 3 MHz offset, worse side; extracted core, every corner | at least 5 | 5.7057 | dB | ff_hot flo=698000000.0 | 5.7057 | 7.5304 | met on the schematic |
-| gain drop under a 0.15 V peak differential blocker 3 MHz off; transistors, every corner | at most 1 | 0.39513 | dB | ss_cold flo=470000000.0 | -0.020615 | 0.39513 | met on the schematic |
-| held-on switch resistance through the test mux against direct, worst switch; transistors, every corner | at most 10 | 1.8945 | % | ff_hot | 1.7866 | 1.8945 | met on the schematic |
-| held-on switch resistance through the test mux against direct, worst switch; mismatch run | at most 10 | 1.8435 | % | tt sample 6 | 1.7859 | 1.8435 | met on the schematic |
+| whole filter on transistors with its LO chain running: rejection at 3 MHz offset, typical | at least 5 | 6.1499 | dB | tt flo=698000000.0 | 6.1499 | 6.266 | met on the schematic |
+| whole filter on transistors with its LO chain running: rejection at 3 MHz offset, every corner | at least 5 | 5.3246 | dB | ff_hot flo=698000000.0 | 5.3246 | 6.9602 | met on the schematic |
+| rejection at 3 MHz offset over a short fixed-seed mismatch run (LO skew and switch matching), 698 MHz | at least 5 | 6.1085 | dB | tt flo=698000000.0 sample 1 | 6.1085 | 6.2172 | met on the schematic |
+| gain from source EMF to Gm output at the LO frequency, test mux off; transistors, every corner | at least 8 | 11.585 | dB | ss_cold flo=698000000.0 | 11.585 | 12.835 | met on the schematic |
+| width within 1 dB of centre gain; transistors, every corner | at least 1.4 | 1.4207 | MHz | ss_cold flo=698000000.0 | 1.4207 | 1.7887 | met on the schematic |
+| rejection at 3 MHz offset, worse side; extracted core, every corner | at least 5 | 5.3246 | dB | ff_hot flo=698000000.0 | 5.3246 | 6.9602 | met on the schematic |
+| gain drop under a 0.15 V peak differential blocker 3 MHz off; transistors, every corner | at most 1 | 0.15164 | dB | ss_cold flo=698000000.0 | 0.062749 | 0.15164 | met on the schematic |
+| held-on switch resistance through the test mux against direct, worst switch; transistors, every corner | at most 10 | 1.5922 | % | ff_hot | 1.5007 | 1.5922 | met on the schematic |
+| held-on switch resistance through the test mux against direct, worst switch; mismatch run | at most 10 | 1.5509 | % | tt sample 8 | 1.5119 | 1.5509 | met on the schematic |
 | IIP3 with tones 3 and 5.6 MHz off and IM3 at 400 kHz, peak per tone at the EMF; model | at least 0.32 |  | V |  |  |  | not measured |
-| supply current at 1.8 V, 27 C, 698 MHz, load quad excluded; transistors | at most 12 | 2.6959 | mA | tt flo=698000000.0 | 2.6959 | 2.6959 | met on the schematic |
-| stretch: rejection at 3 MHz offset, typical | at least 7 | 6.7383 | dB | tt flo=698000000.0 | 6.7383 | 6.8164 | missed on the schematic (stretch) |
+| supply current at 1.8 V, 27 C, 698 MHz, load quad excluded; transistors | at most 12 | 2.8849 | mA | tt flo=698000000.0 | 2.8849 | 2.8849 | met on the schematic |
+| stretch: rejection at 3 MHz offset, typical | at least 7 | 6.1499 | dB | tt flo=698000000.0 | 6.1499 | 6.266 | missed on the schematic (stretch) |
 | stretch: noise figure over 1 kOhm, an estimate from .noise through the model | at most 6 |  | dB |  |  |  | not measured (stretch) |
 | model against the extracted transistors on 3 MHz rejection, parameters from the same corner | at most 1 |  | dB |  |  |  | not measured |
-| phase margin of the Gm's self-bias loop | at least 60 | 65.88 | deg | ss_cold | 65.88 | 91.31 | met on the schematic |
-| phase margin of the squarer's self-bias loop | at least 60 | 92.43 | deg | ss_cold | 92.43 | 95.11 | met on the schematic |
-| time from the supply reaching 90% until the Gm output common mode is within 2% of its final value | at most 1000 | 352.8 | ns | ss_cold | 228.2 | 352.8 | met on the schematic |
-| time from the supply reaching 90% until both squarer outputs swing rail to rail within 10% | at most 1000 | 10.03 | ns | ss_cold | 0.716 | 10.03 | met on the schematic |
+| phase margin of the Gm's self-bias loop | at least 60 | 65.49 | deg | ss_cold | 65.49 | 78.19 | met on the schematic |
+| phase margin of the squarer's self-bias loop | at least 60 | 89.82 | deg | ss_cold | 89.82 | 95.98 | met on the schematic |
+| time from the supply reaching 90% until the Gm output common mode is within 2% of its final value | at most 1000 | 253.4 | ns | tt | 209.2 | 253.4 | met on the schematic |
+| time from the supply reaching 90% until both squarer outputs swing rail to rail within 10% | at most 1000 | 0.7159 | ns | tt | 0.7156 | 0.7159 | met on the schematic |
 | self-checking bench of the sequencer against its reference model | at most 0 |  |  |  |  |  | not measured |
 | outputs that are unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | routing and DRC violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| quad-node capacitance per side with every switch off: switches, Gm, test gates, bias and wiring | at most 70 | 64.614 | fF | ff_hot flo=698000000.0 | 37.834 | 64.614 | met on the schematic |
-| smallest gap between adjacent switch gates at Vth, whole filter; negative is an overlap | at least 0 | -6.5181 | ps | ff_hot flo=698000000.0 | -6.5181 | 4.9847 | missed on the schematic |
-| largest gap between adjacent switch gates at Vth, whole filter | at most 10 | 18.045 | ps | tt flo=470000000.0 | 5.9468 | 18.045 | missed on the schematic |
+| quad-node capacitance per side with every switch off: switches, Gm, test gates, bias and wiring | at most 70 | 51.213 | fF | ss_cold flo=698000000.0 | 38.742 | 51.213 | met on the schematic |
+| smallest gap between adjacent switch gates at Vth, whole filter; negative is an overlap | at least 0 | -34.659 | ps | ff_hot flo=470000000.0 | -34.659 | 8.5348 | missed on the schematic |
+| largest gap between adjacent switch gates at Vth, whole filter | at most 10 | 18.1 | ps | ss_cold flo=698000000.0 | -22.263 | 18.1 | missed on the schematic |
 | slivers and missing pulses on the switch gates over the filter window | at most 0 | 0 |  | tt flo=470000000.0 | 0 | 0 | met on the schematic |
+| swing of ck and ckb, the lower, as a share of vdd, from a 2xLO sine of 0.2 V peak a side | at least 90 | 102.9 | % | ff_hot amp=0.2 flo=470000000.0 | 102.9 | 109.98 | met on the schematic |
+| slivers and missing pulses on the switch gates from a 2xLO sine of 0.2 V peak a side | at most 0 | 0 |  | tt amp=0.2 flo=470000000.0 | 0 | 0 | met on the schematic |
+| smallest gap between adjacent switch gates at Vth, mean less 3 sigma over 30 mismatch samples of the LO chain | at least 0 | -28.034 | ps | ff_hot amp=0.4 flo=470000000.0, 3sigma of 30 samples | -28.034 | -14.283 | missed on the schematic |
 
-At typical the filter has 12.5 to 12.8 dB of gain and 6.7 to 6.8 dB of rejection at 3 MHz, with the
-1 dB band from -0.74 to +0.70 MHz at 698 MHz. The width misses 1.4 MHz at ss_cold, where the MIM
-capacitance is 12% high, and the note on the width window gives the analysis and the next attempts.
+The filter's margins on its two binding rows, from the same run:
 
-CPU time in that run, one thread a simulation with eight at a time on 8 cores:
+| Corner, MHz | Width, MHz | Margin on 1.4 MHz | Rejection, dB | Margin on 5 dB |
+|---|---|---|---|---|
+| tt, 470 | 1.597 | +14.1% | 6.27 | +1.27 |
+| tt, 698 | 1.632 | +16.6% | 6.15 | +1.15 |
+| ss_cold, 470 | 1.434 | +2.5% | 6.96 | +1.96 |
+| ss_cold, 698 | 1.421 | +1.5% | 6.88 | +1.88 |
+| ff_hot, 470 | 1.781 | +27.2% | 5.37 | +0.37 |
+| ff_hot, 698 | 1.789 | +27.8% | 5.32 | +0.32 |
+
+The width is narrowest at ss_cold, where the MIM is 12% high, and the rejection lowest at ff_hot,
+where it is 12% low. C_BB of 48 units a capacitor sits between the two, with 1.5% of width and
+0.32 dB of rejection to spare. At the crossed corners the margins are different (note "Crossed
+corners"). The gates of adjacent phases overlap at Vth at ff_hot by up to 35 ps and leave a gap of
+up to 18 ps at ss_cold, which is what the LO timing rows measure.
+
+CPU time in that run, one thread a simulation with up to eight at a time on 8 cores:
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
-| filter | 11 | 25 to 33 | 326 |
-| blocker | 6 | 23 to 28 | 149 |
-| startup | 3 | 3.1 to 4.4 | 12 |
-| testmux | 13 | 0.1 to 0.2 | 2.2 |
-| stability | 3 | under 0.1 | 0.1 |
+| filter | 11 | 12.6 to 16.1 | 155 |
+| blocker | 6 | 15.4 to 18.5 | 101 |
+| lochain | 36 | 0.3 to 0.6 | 18 |
+| startup | 3 | 2.8 to 4.0 | 11 |
+| testmux | 13 | 0.1 to 0.2 | 2 |
 | cquad | 6 | under 0.1 | 0.1 |
+| stability | 3 | under 0.1 | 0.1 |
 
-The whole `.ci/run` took 78 minutes, well over the 30 minutes it aims at. The filter bench records
-about 43,000 timepoints per microsecond, and the pulse generator's 376 transistors are most of the
-circuit, so a smaller delay mux is the first place to recover time.
+The whole `.ci/run` took 45.5 minutes on 8 cores and 277 CPU minutes (user and system time of
+the run), against an aim of 30 minutes and 240 CPU minutes and a limit of 40 minutes. The first cut
+took 78 minutes. The hand-drawn LO chain took a filter run at tt, 698 MHz from 25.6 to 16.8 CPU
+minutes on the schematic core (note "LO chain leaves"), and the filter window is now 1 us against
+2 us. signoff starts the runs in the order of the locked rows, so the eleven filter runs go first
+and the last blocker run started 26 minutes in and ended at 44.7 minutes. The faults, the drawn
+blocks' own configurations and the tests take about a minute together.
 
 ## Blocks
 

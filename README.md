@@ -74,6 +74,10 @@ The filter's margins on its two binding rows, from the same run:
 | ff_hot, 470 | 1.781 | +27.2% | 5.37 | +0.37 |
 | ff_hot, 698 | 1.789 | +27.8% | 5.32 | +0.32 |
 
+A second run of `.ci/run` on commit 526e5df, which only names the records of the LO rows' three
+attempts and adds these tables, gave the same table and SIGNOFF OPEN, in 52 minutes with a
+crossed-corner filter run on one core beside it.
+
 The width is narrowest at ss_cold, where the MIM is 12% high, and the rejection lowest at ff_hot,
 where it is 12% low. C_BB of 48 units a capacitor sits between the two, with 1.5% of width and
 0.32 dB of rejection to spare. At the crossed corners the margins are different (note "Crossed

@@ -6,9 +6,9 @@ ketnpathfilter blocker: centre gain alone and beside a 0.15 V blocker 3 MHz off
 vc emf t1 sin(0 10m {flo} 0 0 0)
 vb t1 0 sin(0 {case == 0 ? 0 : 0.15} {flo + (case == 0 ? 1 : case)*3e6} 0 0 0)
 
-* 0.5 us to settle, then a window of 0.5 us for the centre tone alone and 1 us beside the
-* blocker, whose 3 MHz offset needs it
-.tran 25p 1.5u 0 25p
+* 0.7 us to settle, then a window of one cycle of the 3 MHz offset
+* The blocker's own start-up rings at the centre several times larger than the wanted tone, so
+* it needs six baseband time constants. The centre and the blocker are fitted together.
 .save v(outp) v(outn) v(emf) i(vdd)
 
 .control
@@ -17,11 +17,7 @@ set wr_vecnames
 foreach run_case 0 1 -1
   alterparam case = $run_case
   reset
-  if $run_case = 0
-    tran 25p 1.0u 0 25p
-  else
-    tran 25p 1.5u 0 25p
-  end
+  tran 25p 1.04u 0 25p
   let vout = v(outp) - v(outn)
   let vemf = v(emf)
   linearize vout vemf

@@ -1,18 +1,21 @@
 ketnpathfilter filter: gain, width, rejection and current from two tone sets
 .include fixture.spice
 
-* side 1: centre at 0 deg with tones above; side -1: centre at 90 deg with tones below
+* side 1: centre at 0 deg with tones above; side -1: centre at 180 deg with tones below
+* The LO leaks into the output at exactly flo whatever the signal, so the centre is read in antiphase
+* in the two runs and averaged as phasors, which cancels the leak.
 .param side = 1
 .param amp = 10m
-vt0 emf t1 sin(0 {amp} {flo} 0 0 {side > 0 ? 0 : 90})
+vt0 emf t1 sin(0 {amp} {flo} 0 0 {side > 0 ? 0 : 180})
 vt1 t1 t2 sin(0 {amp} {flo + side*1.0e6} 0 0 0)
 vt2 t2 t3 sin(0 {amp} {flo + side*2.0e6} 0 0 0)
 vt3 t3 0 sin(0 {amp} {flo + side*3.0e6} 0 0 0)
 
-* 0.5 us to settle, then a 1 us window of whole periods; step capped at 25 ps
+* 0.7 us to settle, then a 1 us window of whole periods; step capped at 25 ps
+* The baseband time constant is 0.12 us at ss_cold, and a 0.5 us settle left the width 2.6% wide.
 * Tones 1 MHz apart need no more than 1 us, and the 1 dB points are interpolated in 1/|H|^2
 * against offset squared, which is exact for one pole.
-.tran 25p 1.5u 0 25p
+.tran 25p 1.7u 0 25p
 .save v(outp) v(outn) v(emf) v(vth) i(vdd) v(xdut.xquad.g0) v(xdut.xquad.g1) v(xdut.xquad.g2) v(xdut.xquad.g3)
 
 .control
@@ -22,7 +25,7 @@ foreach run_side 1 -1
   alterparam side = $run_side
   reset
   run
-  let tpoints_per_us = length(time) / 1.5
+  let tpoints_per_us = length(time) / 1.7
   if $run_side > 0
     echo "tpoints_per_us = $&tpoints_per_us"
   end

@@ -7,12 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-SETTLE = 0.5e-6
+FILTER_SETTLE = 0.7e-6
 FILTER_WINDOW = 1.0e-6
-BLOCKER_WINDOW = 1.0e-6
-ALONE_WINDOW = 0.5e-6
+BLOCKER_SETTLE = 0.7e-6
+BLOCKER_WINDOW = 1 / 3.0e6
 OFFSETS = (1.0e6, 2.0e6, 3.0e6)
 REJECTION_OFFSET = 3.0e6
+BLOCKER_OFFSET = 3.0e6
 ONE_DB = 10 ** 0.1
 
 
@@ -54,16 +55,24 @@ def window(columns, start, length):
     return {name: values[first:first + count] for name, values in columns.items()}
 
 
-def phasor(time, values, frequency):
-    """Complex amplitude of one tone over a window of whole periods."""
-    return 2.0 * np.mean(values * np.exp(-2j * np.pi * frequency * time))
+def phasor(time, values, frequency, others=()):
+    """Complex amplitude of one tone, fitted by least squares together with the other tones given.
+
+    Over a window of whole periods of every tone this is the DFT. The blocker's window holds whole
+    cycles of its offset but not of the LO, and the fit keeps the blocker's mirror out of the centre.
+    """
+    columns = []
+    for tone in (frequency,) + tuple(others):
+        columns += [np.cos(2 * np.pi * tone * time), np.sin(2 * np.pi * tone * time)]
+    fitted, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return fitted[0] - 1j * fitted[1]
 
 
-def gain(samples, frequency):
-    emf = phasor(samples["time"], samples["vemf"], frequency)
+def gain(samples, frequency, others=()):
+    emf = phasor(samples["time"], samples["vemf"], frequency, others)
     if abs(emf) < 1e-3 * np.sqrt(np.mean(samples["vemf"] ** 2)):
         raise MeasureError(f"no source tone at {frequency:.6g} Hz")
-    return phasor(samples["time"], samples["vout"], frequency) / emf
+    return phasor(samples["time"], samples["vout"], frequency, others) / emf
 
 
 def one_db_point(centre_power, side):
@@ -126,16 +135,22 @@ def gate_timing(samples, flo):
 
 
 def filter_figures(upper, lower, flo):
-    """Figures of the two filter transients: tones above the LO, and tones below it."""
-    upper = window(upper, SETTLE, FILTER_WINDOW)
-    lower = window(lower, SETTLE, FILTER_WINDOW)
-    centre_power = (abs(gain(upper, flo)) ** 2 + abs(gain(lower, flo)) ** 2) / 2
+    """Figures of the two filter transients: tones above the LO, and tones below it.
+
+    The centre tone is in antiphase between the runs, so the mean of its two gains as phasors drops
+    the LO leak at flo. The centre's own image is not cancelled; image_pct prints the largest image of
+    the 1 MHz tones as its bound.
+    """
+    upper = window(upper, FILTER_SETTLE, FILTER_WINDOW)
+    lower = window(lower, FILTER_SETTLE, FILTER_WINDOW)
+    centre_power = abs((gain(upper, flo) + gain(lower, flo)) / 2) ** 2
     above = [(offset, abs(gain(upper, flo + offset)) ** 2) for offset in OFFSETS]
     below = [(-offset, abs(gain(lower, flo - offset)) ** 2) for offset in OFFSETS]
     upper_point = one_db_point(centre_power, above)
     lower_point = -one_db_point(centre_power, below)
     rejection_upper = 10 * math.log10(centre_power / dict(above)[REJECTION_OFFSET])
     rejection_lower = 10 * math.log10(centre_power / dict(below)[-REJECTION_OFFSET])
+    images = [image_ratio(upper, flo, OFFSETS[0]), image_ratio(lower, flo, -OFFSETS[0])]
     timing = [gate_timing(run, flo) for run in (upper, lower)]
     return {
         "gain_db": 10 * math.log10(centre_power),
@@ -145,6 +160,7 @@ def filter_figures(upper, lower, flo):
         "rejection_db": min(rejection_upper, rejection_lower),
         "rejection_upper_db": rejection_upper,
         "rejection_lower_db": rejection_lower,
+        "image_pct": 100 * max(images),
         "idd_ma": 1e3 * (np.mean(upper["idd"]) + np.mean(lower["idd"])) / 2,
         "gap_min_ps": min(one["gap_min_ps"] for one in timing),
         "gap_max_ps": max(one["gap_max_ps"] for one in timing),
@@ -153,10 +169,17 @@ def filter_figures(upper, lower, flo):
     }
 
 
+def image_ratio(samples, flo, offset):
+    """Output at the mirror of the tone at flo + offset, as a share of the tone's own output."""
+    tone = phasor(samples["time"], samples["vout"], flo + offset)
+    return abs(phasor(samples["time"], samples["vout"], flo - offset)) / abs(tone)
+
+
 def blocker_figures(alone, above, below, flo):
     """Centre gain drop with the blocker above and below, the worse side."""
-    gains = [abs(gain(window(alone, SETTLE, ALONE_WINDOW), flo))]
-    gains += [abs(gain(window(run, SETTLE, BLOCKER_WINDOW), flo)) for run in (above, below)]
+    gains = [abs(gain(window(alone, BLOCKER_SETTLE, BLOCKER_WINDOW), flo))]
+    gains += [abs(gain(window(run, BLOCKER_SETTLE, BLOCKER_WINDOW), flo, [flo + side * BLOCKER_OFFSET]))
+              for run, side in ((above, 1), (below, -1))]
     drops = [20 * math.log10(gains[0] / blocked) for blocked in gains[1:]]
     return {
         "gain_drop_db": max(drops),

@@ -54,7 +54,9 @@ is listed in the project's pending list.
      - A tone at the LO with a symmetric grid puts LO-imbalance images on measured bins, moving
        rejection by up to 0.75 dB in the mismatch run.
      - loses margin
-     - two transients, tones on one side each, the centre shifted 90 degrees and power-averaged
+     - two transients, tones on one side each. The centre was first shifted 90 degrees and
+       power-averaged, and is now in antiphase and averaged as phasors (case 17). The bench prints
+       the 1 MHz tones' image as the bound of the centre's own
      - tests of the tone measurement with an injected image; row main_mismatch
    * - 8
      - The load quad's LO phase was undefined, which moves the gain by about 0.8 dB.
@@ -208,3 +210,13 @@ and the signed figures from the CI run named in the README.
      - can hide a failing rule
      - Project row on the lochain bench: 30 samples at ff_hot, mean less 3 sigma
      - project row lo_overlap_mismatch
+   * - 17
+     - The filter bench read the width 2.6% wide at ss_cold: 0.5 us of settling is four baseband
+       time constants there, and the LO leaks 0.63 mV into the output at exactly the LO
+       frequency, which a power average of two runs in quadrature does not cancel.
+     - hid a failing row
+     - 0.7 us of settling, the centre in antiphase averaged as phasors, the blocker's centre and
+       blocker fitted together (note "Filter bench read the width wide"). The width row is not met
+       at ss_cold and stands in the pending list
+     - tests of the tone measurement with a start-up transient, an LO leak and a blocker at both
+       band edges; row width

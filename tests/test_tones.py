@@ -13,6 +13,8 @@ import tones  # noqa: E402
 CASES = Path(__file__).parent / "cases"
 FLO = 698e6
 STEP = 25e-12
+FILTER_STOP = tones.FILTER_SETTLE + tones.FILTER_WINDOW + 2 * STEP
+BLOCKER_STOP = tones.BLOCKER_SETTLE + tones.BLOCKER_WINDOW + 2 * STEP
 
 
 def single_pole(gain, pole, shift=0.0):
@@ -23,8 +25,9 @@ def pole_for_width(width):
     return (width / 2) / math.sqrt(10 ** 0.1 - 1)
 
 
-def synthesize(response, offsets, stop=1.5e-6, centre_phase=0.0, image=0.0, flo=FLO):
-    """Output and source of tones at flo + offsets, with an optional mirror image of each output tone."""
+def synthesize(response, offsets, stop=FILTER_STOP, centre_phase=0.0, image=0.0, flo=FLO, leak=0.0):
+    """Output and source of tones at flo + offsets, with an optional mirror image of each output tone
+    and an optional LO leak at flo whose phase does not follow the tones."""
     time = np.arange(int(round(stop / STEP))) * STEP
     vemf = np.zeros_like(time)
     vout = np.zeros_like(time)
@@ -36,6 +39,7 @@ def synthesize(response, offsets, stop=1.5e-6, centre_phase=0.0, image=0.0, flo=
         vout += amplitude * abs(h) * np.cos(2 * np.pi * (flo + offset) * time + phase + np.angle(h))
         if image:
             vout += amplitude * image * np.cos(2 * np.pi * (flo - offset) * time - phase)
+    vout += leak * np.cos(2 * np.pi * flo * time + 1.0)
     return {"time": time, "vout": vout, "vemf": vemf, "idd": np.full_like(time, 4.5e-3), "vthn": np.full_like(time, 0.9)}
 
 
@@ -53,9 +57,9 @@ def add_gates(run, flo=FLO, overlap=0.0, edge=100e-12):
     return run
 
 
-def filter_runs(response, flo=FLO, image=0.0, overlap=0.0):
-    upper = synthesize(response, (0,) + tones.OFFSETS, image=image, flo=flo)
-    lower = synthesize(response, (0,) + tuple(-o for o in tones.OFFSETS), centre_phase=np.pi / 2, image=image, flo=flo)
+def filter_runs(response, flo=FLO, image=0.0, overlap=0.0, leak=0.0):
+    upper = synthesize(response, (0,) + tones.OFFSETS, image=image, flo=flo, leak=leak)
+    lower = synthesize(response, (0,) + tuple(-o for o in tones.OFFSETS), centre_phase=np.pi, image=image, flo=flo, leak=leak)
     return add_gates(upper, flo, overlap), add_gates(lower, flo, overlap)
 
 
@@ -83,18 +87,30 @@ def test_shifted_peak_picks_worse_side_both_ways():
     assert abs(high["upper_mhz"]) > abs(high["lower_mhz"])
 
 
-def test_image_does_not_move_the_figures():
-    pole = pole_for_width(1.6e6)
+def test_lo_leak_does_not_move_the_figures():
+    pole = pole_for_width(1.4e6)
     clean = tones.filter_figures(*filter_runs(single_pole(2.0, pole)), FLO)
-    imaged = tones.filter_figures(*filter_runs(single_pole(2.0, pole), image=10 ** (-27 / 20) * 2.0), FLO)
-    for name in ("width_mhz", "rejection_db", "lower_mhz", "upper_mhz"):
-        assert imaged[name] == pytest.approx(clean[name], abs=0.01)
-    assert imaged["gain_db"] == pytest.approx(clean["gain_db"], abs=0.01)
+    leaky = tones.filter_figures(*filter_runs(single_pole(2.0, pole), leak=0.03 * 2.0 * 0.01), FLO)
+    for name in ("gain_db", "width_mhz", "rejection_db"):
+        assert leaky[name] == pytest.approx(clean[name], abs=0.002)
 
-    # one transient alone would read the centre 0.38 dB high
-    upper, _ = filter_runs(single_pole(2.0, pole), image=10 ** (-27 / 20) * 2.0)
-    alone = 20 * math.log10(abs(tones.gain(tones.window(upper, tones.SETTLE, tones.FILTER_WINDOW), FLO)))
-    assert alone - clean["gain_db"] > 0.3
+    # one run alone would read the centre 0.14 dB off
+    upper, _ = filter_runs(single_pole(2.0, pole), leak=0.03 * 2.0 * 0.01)
+    alone = 20 * math.log10(abs(tones.gain(tones.window(upper, tones.FILTER_SETTLE, tones.FILTER_WINDOW), FLO)))
+    assert abs(alone - clean["gain_db"]) > 0.1
+
+
+def test_image_bound_is_printed_and_holds():
+    pole = pole_for_width(1.6e6)
+    image = 10 ** (-27 / 20)
+    clean = tones.filter_figures(*filter_runs(single_pole(2.0, pole)), FLO)
+    imaged = tones.filter_figures(*filter_runs(single_pole(2.0, pole), image=image * 2.0), FLO)
+    assert clean["image_pct"] < 0.01
+    assert imaged["image_pct"] == pytest.approx(100 * image * 2.0 / abs(single_pole(2.0, pole)(1e6)), rel=0.01)
+    bound = 20 * math.log10(1 + image) * 1.001
+    assert 0.3 < abs(imaged["gain_db"] - clean["gain_db"]) <= bound
+    for name in ("rejection_upper_db", "rejection_lower_db"):
+        assert abs(imaged[name] - clean[name]) <= bound
 
 
 def test_gain_scale_and_frequency():
@@ -128,12 +144,12 @@ def test_sliver_and_missing_pulse_are_counted():
     clean = tones.filter_figures(upper, lower, FLO)
     phase = upper["time"] % (1 / FLO)
     upper["g0"] = np.where((phase > 0.6 / FLO) & (phase < 0.62 / FLO), 1.8, upper["g0"])
-    period = (upper["time"] > 1.0e-6) & (upper["time"] < 1.0e-6 + 1 / FLO)
+    period = (upper["time"] > 1.2e-6) & (upper["time"] < 1.2e-6 + 1 / FLO)
     lower["g2"] = np.where(period, 0.0, lower["g2"])
-    lower_only = tones.gate_timing(tones.window(lower, tones.SETTLE, tones.FILTER_WINDOW), FLO)
+    lower_only = tones.gate_timing(tones.window(lower, tones.FILTER_SETTLE, tones.FILTER_WINDOW), FLO)
     assert clean["pulse_faults"] == 0
     assert lower_only["pulse_faults"] == 1
-    assert tones.filter_figures(upper, lower, FLO)["pulse_faults"] >= 698
+    assert tones.filter_figures(upper, lower, FLO)["pulse_faults"] >= 697
 
 
 def test_no_one_db_point_fails():
@@ -143,7 +159,7 @@ def test_no_one_db_point_fails():
 
 def test_blocker_drop_worse_side_both_orders():
     def run(gain):
-        return synthesize(lambda offset: gain, (0,), stop=1.5e-6)
+        return synthesize(lambda offset: gain, (0,), stop=BLOCKER_STOP)
 
     above_worse = tones.blocker_figures(run(3.0), run(2.7), run(2.9), FLO)
     below_worse = tones.blocker_figures(run(3.0), run(2.9), run(2.7), FLO)
@@ -155,7 +171,7 @@ def test_blocker_drop_worse_side_both_orders():
 
 
 def test_short_run_fails():
-    short = synthesize(lambda offset: 1.0, (0,), stop=1.0e-6)
+    short = synthesize(lambda offset: 1.0, (0,), stop=BLOCKER_STOP - 0.1e-6)
     with pytest.raises(tones.MeasureError):
         tones.blocker_figures(short, short, short, FLO)
 
@@ -167,7 +183,7 @@ def write_columns(path, columns):
 
 
 def test_file_round_trip(tmp_path):
-    run = synthesize(lambda offset: 2.0, (0,), stop=1.5e-6)
+    run = synthesize(lambda offset: 2.0, (0,), stop=BLOCKER_STOP)
     write_columns(tmp_path / "blocker_0", run)
     again = tones.read_columns(tmp_path / "blocker_0")
     assert np.allclose(again["vout"], run["vout"])
@@ -188,7 +204,7 @@ def test_command_fails_without_files(tmp_path):
 
 def test_command_prints_blocker_figures(tmp_path):
     for case, gain in ((0, 3.0), (1, 2.8), (-1, 2.9)):
-        write_columns(tmp_path / f"blocker_{case}", synthesize(lambda offset, gain=gain: gain, (0,), stop=1.5e-6))
+        write_columns(tmp_path / f"blocker_{case}", synthesize(lambda offset, gain=gain: gain, (0,), stop=BLOCKER_STOP))
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_FLO="698e6")
     done = subprocess.run([sys.executable, str(Path(tones.__file__)), "blocker"], env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
@@ -196,10 +212,59 @@ def test_command_prints_blocker_figures(tmp_path):
     assert float(figures["gain_drop_db"]) == pytest.approx(20 * math.log10(3.0 / 2.8), abs=1e-4)
 
 
-def test_alone_run_needs_only_half_a_microsecond_of_window():
-    alone = synthesize(lambda offset: 3.0, (0,), stop=1.0e-6)
-    blocked = synthesize(lambda offset: 2.7, (0,), stop=1.5e-6)
-    figures = tones.blocker_figures(alone, blocked, blocked, FLO)
-    assert figures["gain_drop_db"] == pytest.approx(20 * math.log10(3.0 / 2.7), abs=1e-6)
-    with pytest.raises(tones.MeasureError):
-        tones.blocker_figures(synthesize(lambda offset: 3.0, (0,), stop=0.9e-6), blocked, blocked, FLO)
+def test_blocker_window_rejects_the_blocker_at_both_band_edges():
+    # a 0.15 V blocker 3 MHz off, passed at 0.4 of the centre gain; the 1/3 us window holds whole
+    # cycles of the offset but not of the LO, so the blocker's mirror leaks in unless it is fitted
+    for flo in (470e6, 698e6):
+        for side in (1, -1):
+            time = np.arange(int(round(BLOCKER_STOP / STEP))) * STEP
+            emf = 0.01 * np.cos(2 * np.pi * flo * time) + 0.15 * np.cos(2 * np.pi * (flo + side * 3e6) * time)
+            out = 3.0 * 0.01 * np.cos(2 * np.pi * flo * time) + 3.0 * 0.4 * 0.15 * np.sin(2 * np.pi * (flo + side * 3e6) * time)
+            samples = tones.window({"time": time, "vout": out, "vemf": emf}, tones.BLOCKER_SETTLE, tones.BLOCKER_WINDOW)
+            assert abs(tones.gain(samples, flo, [flo + side * 3e6])) == pytest.approx(3.0, rel=1e-4)
+            assert abs(abs(tones.gain(samples, flo)) - 3.0) > 0.003
+
+
+def turned_on(width, offsets, centre_phase=0.0, flo=FLO):
+    """A one-pole filter whose tones start at time zero, with the decaying start-up at the LO."""
+    pole = 2 * np.pi * pole_for_width(width)
+    time = np.arange(int(round(FILTER_STOP / STEP))) * STEP
+    vemf = np.zeros_like(time)
+    vout = np.zeros_like(time, dtype=complex)
+    for offset in offsets:
+        amplitude = 0.01 * np.exp(1j * (centre_phase if offset == 0 else 0.0))
+        h = pole / (pole + 2j * np.pi * offset)
+        vemf += np.real(amplitude * np.exp(2j * np.pi * (flo + offset) * time))
+        vout += amplitude * h * (np.exp(2j * np.pi * offset * time) - np.exp(-pole * time)) * np.exp(2j * np.pi * flo * time)
+    return add_gates({"time": time, "vout": np.real(vout), "vemf": vemf, "idd": np.full_like(time, 4.5e-3), "vthn": np.full_like(time, 0.9)}, flo)
+
+
+def test_settle_hides_the_start_up_of_the_narrowest_filter():
+    # at the narrowest width the start-up decays slowest; after 0.5 us it would still read 1% wide
+    upper = turned_on(1.4e6, (0,) + tones.OFFSETS)
+    lower = turned_on(1.4e6, (0,) + tuple(-o for o in tones.OFFSETS), centre_phase=np.pi)
+    assert tones.filter_figures(upper, lower, FLO)["width_mhz"] == pytest.approx(1.4, rel=0.001)
+    early = tones.FILTER_SETTLE
+    try:
+        tones.FILTER_SETTLE = 0.5e-6
+        assert tones.filter_figures(upper, lower, FLO)["width_mhz"] > 1.4 * 1.008
+    finally:
+        tones.FILTER_SETTLE = early
+
+
+def test_blocker_figures_fit_each_blocker_on_its_own_side():
+    def run(centre_gain, side):
+        time = np.arange(int(round(BLOCKER_STOP / STEP))) * STEP
+        emf = 0.01 * np.cos(2 * np.pi * 470e6 * time)
+        out = centre_gain * 0.01 * np.cos(2 * np.pi * 470e6 * time)
+        if side:
+            blocker = 2 * np.pi * (470e6 + side * 3e6) * time
+            emf += 0.15 * np.cos(blocker)
+            out += 1.2 * 0.15 * np.sin(blocker)
+        return {"time": time, "vout": out, "vemf": emf}
+
+    figures = tones.blocker_figures(run(3.0, 0), run(2.7, 1), run(2.9, -1), 470e6)
+    assert figures["gain_drop_upper_db"] == pytest.approx(20 * math.log10(3.0 / 2.7), abs=0.002)
+    assert figures["gain_drop_lower_db"] == pytest.approx(20 * math.log10(3.0 / 2.9), abs=0.002)
+    swapped = tones.blocker_figures(run(3.0, 0), run(2.7, -1), run(2.9, 1), 470e6)
+    assert abs(swapped["gain_drop_upper_db"] - figures["gain_drop_upper_db"]) > 0.02

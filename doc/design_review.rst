@@ -167,8 +167,8 @@ and the signed figures from the CI run named in the README.
      - blocks CI on 2 cores
      - Fewer LO devices (a filter run fell from 25.6 to 16.8 CPU minutes at tt), the filter window
        cut from 2 us to 1 us with tones 1 MHz apart, whose 1 dB points are still exact for one
-       pole, and a 0.5 us window for the blocker bench's lone tone. LO skew under mismatch from the
-       short lochain bench. Not met: the CI run named in the README took 45.5 minutes and 277 CPU
+       pole, the blocker's three cases at 1.04 us each, and device bypass in ngspice. LO skew under
+       mismatch from the short lochain bench. The CI run of af0e6e1 took 34.2 minutes and 207 CPU
        minutes, with the drawn core and the 30-sample LO bench included
      - CPU table in the README, from the CI log
    * - R11

@@ -1,5 +1,6 @@
 # ketnpathfilter build
 CELLS := squarer divider decoder delaymux replica phasegate quad mimarray gm testmux
+PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
@@ -12,11 +13,19 @@ LAYOUTS := quad mimarray testmux
 CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_passives_low,ff_hot_passives_high,sf_cold,fs_cold
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlists layout filter test clean load-shift crossings
+.PHONY: all setup netlists layout ip filter flow test clean load-shift crossings midband band curves
 
 all: filter
 
-netlists: $(NETLISTS)
+# tools, once a checkout
+setup: build/.setup
+
+build/.setup: .ci/setup
+	@mkdir -p build
+	PDK_ROOT=$(PDK_ROOT) .ci/setup
+	@touch $@
+
+netlists: build/.setup $(NETLISTS)
 
 # xschem exits non-zero even when it writes a good netlist, so the netlist itself is judged
 build/netlist/%.spice: cells/%.sch
@@ -33,24 +42,51 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/$*.py $@
 
+# the IP as one SPICE file for a receiver netlist, as the symbol cells/ketnpathfilter.sym includes it
+ip: build/ip/ketnpathfilter.spice
+
+build/ip/ketnpathfilter.spice: $(NETLISTS) cells/lochain.spice cells/ketnpathfilter.spice
+	@mkdir -p build/ip
+	{ echo "* ketnpathfilter: xschem leaves, then the SPICE levels above (made by make ip)"; \
+	  for netlist in $(NETLISTS); do sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$netlist; done; \
+	  grep -v '^\.end$$' cells/lochain.spice; grep -v '^\.end$$' cells/ketnpathfilter.spice; } > $@
+
 filter: netlists rtl layout
 	signoff sim signoff/ketnpathfilter.toml filter --corner tt --at flo=470e6,698e6 --samples 0
 
+# the sequencer through the stock OpenROAD flow, results in build/flow
+flow: setup
+	python3 flow/run.py
+
 # Recorded once, not in CI: the load quad clocked a quarter LO period late, in a copy of the
-# project whose fixture feeds load phase k from the IP's phase k-1.
+# project whose load quad takes its gate k from the IP's gate k-1.
 load-shift: netlists rtl layout
 	rm -rf build/loadshift && mkdir -p build/loadshift
 	rsync -a --exclude .git --include /build/ --include '/build/netlist/***' --include '/build/gds/***' \
 	  --include /build/sequencer.vvp --exclude '/build/*' ./ build/loadshift/
-	sed -i 's/v(xdut\.p0)/v(xdut.p4)/; s/v(xdut\.p1)/v(xdut.p0)/; s/v(xdut\.p2)/v(xdut.p1)/; s/v(xdut\.p3)/v(xdut.p2)/; s/v(xdut\.p4)/v(xdut.p3)/' build/loadshift/benches/fixture.spice
-	grep '^bcopy' build/loadshift/benches/fixture.spice
+	sed -i 's/xquad\.g0)/xquad.g4)/; s/xquad\.g1)/xquad.g0)/; s/xquad\.g2)/xquad.g1)/; s/xquad\.g3)/xquad.g2)/; s/xquad\.g4)/xquad.g3)/' build/loadshift/benches/loadquad.spice
+	grep '^bload' build/loadshift/benches/loadquad.spice
 	cd build/loadshift && signoff sim signoff/ketnpathfilter.toml filter --corner tt --at flo=698e6 --samples 0 --out build/run
+
+# Recorded once, not in CI: the filter between the band edges at the three corners
+midband: netlists rtl layout
+	signoff sim signoff/ketnpathfilter.toml filter --corner tt,ss_cold,ff_hot --at flo=584e6 --samples 0 -j 3 --out build/midband
+
+# Recorded once, not in CI: the delay code over the band, chosen with the model (benches/band.py)
+band: netlists rtl layout
+	signoff sim signoff/ketnpathfilter.toml model --corner tt,ss_cold,ff_hot --at flo=584e6 --samples 0 -j 3 --out build/band
+	for corner in ss_cold ff_hot tt; do python3 benches/band.py build/band $$corner > build/band/$$corner.log & done; wait
+	python3 benches/band.py build/band
+
+# Datasheet curves from the last full run, the band sweep and the mid-band run
+curves:
+	python3 doc/curves.py build/signoff/ketnpathfilter build/band build/midband doc
 
 # Recorded once, not in CI: each block's short bench at the crossed corners
 crossings: netlists rtl layout
 	signoff sim benches/crossings.toml cquad stability testmux lochain --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
 
-test: netlists rtl layout
+test: netlists rtl layout ip
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

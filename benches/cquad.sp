@@ -36,6 +36,8 @@ cswn outn 0 40f
 run
 let cp = -imag(i(vxp)) / (2 * pi * real(frequency) * 0.5)
 let cp_ff = cp * 1e15
+let gp_us = -real(i(vxp)) / 0.5 * 1e6
 echo "cp_ff = $&cp_ff"
+echo "gp_us = $&gp_us"
 .endc
 .end

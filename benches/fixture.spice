@@ -10,9 +10,8 @@
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
 .param bit0 = {code - 2*floor(code/2)}
 
-* supplies: the load quad has its own, so idd is the IP's alone
+* supplies of the IP alone, so idd is its own
 vdd vdd 0 {vdd}
-vddl vddl 0 {vdd}
 vdly0 dly0 0 {vdd*bit0}
 vdly1 dly1 0 {vdd*bit1}
 vdly2 dly2 0 {vdd*bit2}
@@ -46,23 +45,7 @@ rfb fb 0 1meg
 csb sb 0 1p
 rsb sb 0 1meg
 
-* load quad, the next stage's mixer: clocked through 50 Ohm from copies of the IP's phases
-* so its switch gates follow the IP's own at every corner
-bcopy0 lc0 0 v=v(xdut.p0)
-bcopy1 lc1 0 v=v(xdut.p1)
-bcopy2 lc2 0 v=v(xdut.p2)
-bcopy3 lc3 0 v=v(xdut.p3)
-rlc0 lc0 lp0 50
-rlc1 lc1 lp1 50
-rlc2 lc2 lp2 50
-rlc3 lc3 lp3 50
-ccp outp lxp 20p
-ccn outn lxn 20p
-rlxp lxp 0 50k
-rlxn lxn 0 50k
-xload lp0 lp1 lp2 lp3 lxp lxn lb0 lb1 lb2 lb3 vddl 0 quad
-rbb02 lb0 lb2 2k
-rbb13 lb1 lb3 2k
+.include $ROOT/benches/loadquad.spice
 
 * Vth of a switch at this corner: 0.1 uA times W/L into a diode-connected copy
 ivth 0 vth 6.667u

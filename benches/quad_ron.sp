@@ -30,6 +30,22 @@ let ron[5] = v(xn1) / 100u
 let ron[6] = v(xn2) / 100u
 let ron[7] = v(xn3) / 100u
 print ron
+let ron_p0 = ron[0]
+let ron_p1 = ron[1]
+let ron_p2 = ron[2]
+let ron_p3 = ron[3]
+let ron_n0 = ron[4]
+let ron_n1 = ron[5]
+let ron_n2 = ron[6]
+let ron_n3 = ron[7]
+echo "ron_p0 = $&ron_p0"
+echo "ron_p1 = $&ron_p1"
+echo "ron_p2 = $&ron_p2"
+echo "ron_p3 = $&ron_p3"
+echo "ron_n0 = $&ron_n0"
+echo "ron_n1 = $&ron_n1"
+echo "ron_n2 = $&ron_n2"
+echo "ron_n3 = $&ron_n3"
 let ron_ohm = vecmax(ron)
 let ron_least = vecmin(ron)
 echo "ron_ohm = $&ron_ohm"

@@ -12,9 +12,8 @@ ketnpathfilter startup: supply ramp with the LO running, Gm bias and squarer swi
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
 .param bit0 = {code - 2*floor(code/2)}
 
-* supplies ramp from 0 to vdd in 100 ns, the load quad's with the IP's
+* supply ramps from 0 to vdd in 100 ns
 vdd vdd 0 pwl(0 0 100n {vdd})
-vddl vddl 0 pwl(0 0 100n {vdd})
 bdly0 dly0 0 v={bit0}*v(vdd)
 bdly1 dly1 0 v={bit1}*v(vdd)
 bdly2 dly2 0 v={bit2}*v(vdd)
@@ -46,22 +45,7 @@ rfb fb 0 1meg
 csb sb 0 1p
 rsb sb 0 1meg
 
-* load quad clocked through 50 Ohm from copies of the IP's phases
-bcopy0 lc0 0 v=v(xdut.p0)
-bcopy1 lc1 0 v=v(xdut.p1)
-bcopy2 lc2 0 v=v(xdut.p2)
-bcopy3 lc3 0 v=v(xdut.p3)
-rlc0 lc0 lp0 50
-rlc1 lc1 lp1 50
-rlc2 lc2 lp2 50
-rlc3 lc3 lp3 50
-ccp outp lxp 20p
-ccn outn lxn 20p
-rlxp lxp 0 50k
-rlxn lxn 0 50k
-xload lp0 lp1 lp2 lp3 lxp lxn lb0 lb1 lb2 lb3 vddl 0 quad
-rbb02 lb0 lb2 2k
-rbb13 lb1 lb3 2k
+.include $ROOT/benches/loadquad.spice
 
 * the Gm must settle 100 ns before the end, where its final level is read
 .tran 50p 0.75u 0 50p

@@ -48,9 +48,20 @@ experiment on the quad alone with ideal phases.
 Load quad
 ---------
 
-The load quad is a second instance of the quad cell. Its driver inputs are fed through 50 Ohm from
-copies of the IP's four pulse-generator outputs, so its own drivers give it the same switch-gate
-timing as the IP at every corner. This is how the receiver's mixer shares the LO.
+The load quad is eight switches of the IP's own size (W 10 um, nf 2, L 0.15 um) on the AC-coupled
+outputs, with 2 kOhm across each baseband pair. Their gates are copies of the IP's four switch
+gates, so the two quads stay in step at every corner, as the receiver's mixer shares the LO. The
+mixer's drivers and wiring belong to the next stage and are not simulated.
+
+Until the corrected filter bench (note "Filter bench read the width wide") the load was a second
+instance of the extracted quad cell, driven through 50 Ohm from copies of the IP's pulse-generator
+outputs. That simulated a second set of LO drivers and a second extraction at every timepoint.
+The bare switches cut a filter run by 12%. On the corrected bench they moved the width at ff_hot,
+698 MHz from 1.839 to 1.866 MHz and the rejection there from 5.26 to 5.17 dB, and the width at
+ss_cold from 1.404 to 1.408 MHz at 470 MHz and from 1.372 to 1.409 MHz at 698 MHz, which takes the
+width row from missed to met. Part of the change is that the extracted switches read 14 Ohm low
+(section "Switch resistance"), which made the old load lighter. The filter's width therefore
+depends on the mixer that follows it by a few per cent, and the datasheet gives the load.
 
 LO chain
 --------

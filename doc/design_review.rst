@@ -76,8 +76,11 @@ is listed in the project's pending list.
    * - 11
      - The Gm polynomial fitted into the AC-coupled load quad, open at DC, reads 5 dB too high.
      - corrupts the model rows
-     - the fit drives a resistor equal to the translated load
-     - the model, pending
+     - The model bench drives the Gm alone at the LO with six amplitudes up to 0.3 V into its
+       translated load (20 pF, 1 kOhm and 40 fF a side) and fits a1 and a3 to the gain against
+       amplitude. At tt, 698 MHz it read a1 of 5.18 (14.28 dB), where the gm bench's small-signal
+       gain into the same load reads 14.27 dB
+     - model bench; row model_agreement; tests of the fit
    * - R1
      - The Gm loads the quad node with about 56 fF, not 10 fF, because 4 mS cannot come with 10 fF
        of gate capacitance. C_p then reaches 96 fF and ff_hot at 698 MHz misses 5 dB.
@@ -89,8 +92,13 @@ is listed in the project's pending list.
      - The model has no same-corner source for C_BB and C_p, so a 0.85 dB model error can pass
        agreement and overstate IIP3 by 1.35 dB.
      - corrupts the model rows
-     - the model's bench will measure C_BB and C_p at each corner from the netlists
-     - the model, pending
+     - The model bench measures C_BB on the MIM array's extracted netlist, and C_p with the quad
+       node's conductance on the quad, Gm and test mux netlists, at each corner and band edge, and
+       prints cp_ff and cbb_pf beside its figures. The planted fault returns the Gm's
+       cross-coupled capacitors to the same-side output. At tt, 698 MHz C_p then reads 197 fF
+       against 43 fF, the model's rejection falls from 5.85 to 3.80 dB, and project row
+       model_node_cap fails
+     - model bench; row model_agreement; fault gm_cross_caps_same_side
    * - R3
      - The replica-mux delay M is missing from the divider window. With M above D a false pulse
        appears at each handover.
@@ -216,7 +224,8 @@ and the signed figures from the CI run named in the README.
        frequency, which a power average of two runs in quadrature does not cancel.
      - hid a failing row
      - 0.7 us of settling, the centre in antiphase averaged as phasors, the blocker's centre and
-       blocker fitted together (note "Filter bench read the width wide"). The width row is not met
-       at ss_cold and stands in the pending list
+       blocker fitted together (note "Filter bench read the width wide"). The CI run of af0e6e1
+       then read the width 1.372 MHz at ss_cold, 698 MHz. With the load quad as bare switches
+       (note "Departures from the architecture plan") it reads 1.409 MHz
      - tests of the tone measurement with a start-up transient, an LO leak and a blocker at both
        band edges; row width

@@ -57,7 +57,7 @@ specification is built, when C_BB can be centred again on the corrected bench.
 
 The same ss_cold run of the blocker bench read a gain drop of 0.136 dB.
 
-The load quad is a second instance of the extracted quad. Eight bare switches of the same size,
-with their gates copied from the IP's own switch gates, cut a filter run by 12%, but at ff_hot,
-698 MHz they moved the width by +1.5% and the rejection by -0.09 dB on the corrected bench, so
-they were not taken.
+These runs and the CI run of af0e6e1 used the extracted quad as the load quad. It was later
+replaced by eight bare switches (note "Departures from the architecture plan", section "Load quad").
+With that load, runs at ss_cold read the width 1.408 MHz at 470 MHz and 1.409 MHz at 698 MHz, so
+the width row is met again, by 0.5%.

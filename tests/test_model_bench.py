@@ -1,0 +1,170 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import agreement  # noqa: E402
+import blocks  # noqa: E402
+import tones  # noqa: E402
+
+FLO = 698e6
+STEP = 25e-12
+
+
+def gates(intervals, flo=FLO, periods=16, edge=40e-12, vdd=1.8):
+    """Trapezoid gates crossing half swing at the given [start, end] times in LO periods."""
+    time = np.arange(0, periods / flo, 1e-12)
+    period = 1 / flo
+    columns = {"time": time, "vthn": np.zeros_like(time), "vsup": np.full_like(time, vdd)}
+    for k, (start, end) in enumerate(intervals):
+        local = np.mod(time - start * period + edge / 2, period)
+        width = (end - start) * period
+        rise = np.clip(local / edge, 0, 1)
+        fall = np.clip((width + edge / 2 - local) / edge + 0.5, 0, 1)
+        columns[f"g{k}"] = vdd * np.minimum(rise, fall)
+    return columns
+
+
+def test_gate_intervals_known_answer():
+    wanted = [[0.0, 0.25], [0.26, 0.5], [0.49, 0.76], [0.75, 1.01]]
+    found = blocks.gate_intervals(gates(wanted), FLO)
+    assert np.allclose(found, wanted, atol=2e-3)
+
+
+def test_gate_intervals_count_from_gate_zero():
+    shifted = [[0.3, 0.55], [0.55, 0.8], [0.8, 1.05], [1.05, 1.3]]
+    found = blocks.gate_intervals(gates(shifted), FLO)
+    assert np.allclose(found, [[0.0, 0.25], [0.25, 0.5], [0.5, 0.75], [0.75, 1.0]], atol=2e-3)
+
+
+def test_gate_edges_at_half_way_from_vth_to_vdd():
+    columns = gates([[0.0, 0.25], [0.25, 0.5], [0.5, 0.75], [0.75, 1.0]], edge=100e-12)
+    columns["vthn"] = np.full_like(columns["time"], 0.45)
+    found = blocks.gate_intervals(columns, FLO)
+    # level 1.125 V is 12.5 ps past half swing on each 100 ps edge: each gate is 25 ps shorter
+    assert found[1][1] - found[1][0] == pytest.approx(0.25 - 25e-12 * FLO, abs=1e-3)
+
+
+def test_gate_that_never_toggles_fails():
+    columns = gates([[0.0, 0.25], [0.25, 0.5], [0.5, 0.75], [0.75, 1.0]])
+    columns["g2"] = np.zeros_like(columns["time"])
+    with pytest.raises(tones.MeasureError):
+        blocks.gate_intervals(columns, FLO)
+
+
+def test_polynomial_fit_known_answer_and_sign():
+    amplitudes = np.array(blocks.GM_AMPLITUDES)
+    for a1, a3 in ((-5.0, 11.0), (5.0, -11.0), (-5.0, -4.0)):
+        gains = (a1 + 0.75 * a3 * amplitudes ** 2) * np.exp(1j * 0.3)
+        first, third = blocks.fit_polynomial(amplitudes, gains)
+        assert first == pytest.approx(abs(a1), rel=1e-9)
+        assert third == pytest.approx(a3 * math.copysign(1, a1), rel=1e-9)
+
+
+def test_polynomial_fit_needs_three_amplitudes():
+    with pytest.raises(tones.MeasureError):
+        blocks.fit_polynomial([0.1, 0.2], [1.0, 0.9])
+
+
+def test_echoed_value_missing_repeated_or_garbled_fails():
+    assert blocks.echoed("x\ncp_ff = 43.4\n", "cp_ff") == pytest.approx(43.4)
+    for text in ("cp_ff = \n", "nothing\n", "cp_ff = 1\ncp_ff = 2\n", "cp_ff = nan\n"):
+        with pytest.raises(tones.MeasureError):
+            blocks.echoed(text, "cp_ff")
+
+
+def test_corner_needs_its_environment(tmp_path):
+    with pytest.raises(tones.MeasureError):
+        blocks.Corner({"SIGNOFF_DIR": str(tmp_path)})
+    header = tmp_path / "header.spice"
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(header),
+                   "SIGNOFF_FLO": "698e6", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
+    with pytest.raises(tones.MeasureError):
+        blocks.Corner(environment)
+    header.write_text("* header\n")
+    assert blocks.Corner(environment).flo == 698e6
+
+
+def tone_run(centre_phase, offset, tone_gain, leak=0.0, flo=FLO):
+    stop = agreement.SETTLE + agreement.WINDOW + 2 * STEP
+    time = np.arange(int(round(stop / STEP))) * STEP
+    emf = 0.01 * np.cos(2 * np.pi * flo * time + centre_phase) + 0.01 * np.cos(2 * np.pi * (flo + offset) * time)
+    out = 0.04 * np.cos(2 * np.pi * flo * time + centre_phase + 2.0)
+    out += 0.04 * tone_gain * np.cos(2 * np.pi * (flo + offset) * time + 1.0)
+    out += leak * np.cos(2 * np.pi * flo * time + 0.5)
+    return {"time": time, "vout": out, "vemf": emf}
+
+
+def test_transistor_rejection_known_answer_both_orders():
+    for above, below in ((0.5, 0.4), (0.4, 0.5)):
+        upper = tone_run(0.0, 3e6, above, leak=0.0006)
+        lower = tone_run(math.pi, -3e6, below, leak=0.0006)
+        rejection_upper, rejection_lower = agreement.transistor_rejection(upper, lower, FLO)
+        assert rejection_upper == pytest.approx(-20 * math.log10(above), abs=0.002)
+        assert rejection_lower == pytest.approx(-20 * math.log10(below), abs=0.002)
+
+
+def test_transistor_rejection_at_the_lower_band_edge():
+    upper = tone_run(0.0, 3e6, 0.5, flo=470e6)
+    lower = tone_run(math.pi, -3e6, 0.5, flo=470e6)
+    assert agreement.transistor_rejection(upper, lower, 470e6)[0] == pytest.approx(6.0206, abs=0.002)
+    with pytest.raises(tones.MeasureError):
+        agreement.transistor_rejection(upper, lower, 698e6)
+
+
+def test_short_run_fails():
+    run = tone_run(0.0, 3e6, 0.5)
+    short = {name: values[: len(values) // 2] for name, values in run.items()}
+    with pytest.raises(tones.MeasureError):
+        agreement.transistor_rejection(short, run, FLO)
+
+
+def test_error_is_the_distance_either_way():
+    assert agreement.error_db(5.6, 6.2) == pytest.approx(0.6)
+    assert agreement.error_db(6.2, 5.6) == pytest.approx(0.6)
+
+
+def test_band_score_takes_the_binding_row():
+    import band
+    assert band.score(1.47, 6.0) == pytest.approx(5.0)
+    assert band.score(1.54, 5.33) == pytest.approx(5.0)
+    assert band.score(1.33, 6.0) == pytest.approx(-5.0)
+
+
+def test_band_choice_in_both_orders():
+    import band
+
+    def results(narrow_by_code, wide_by_code):
+        out = {name: {} for name in band.CORNERS}
+        for flo in band.FREQUENCIES:
+            for code in band.CODES:
+                out["ss_cold"][f"{flo:.0f} {code}"] = {"width_mhz": narrow_by_code[code], "rejection_db": 7.0}
+                out["ff_hot"][f"{flo:.0f} {code}"] = {"width_mhz": 1.9, "rejection_db": wide_by_code[code]}
+                out["tt"][f"{flo:.0f} {code}"] = {"width_mhz": 1.6, "rejection_db": 6.2}
+        return out
+
+    # a longer code narrows the band and raises the rejection
+    first = band.choose(results({2: 1.46, 3: 1.43, 4: 1.39}, {2: 5.10, 3: 5.30, 4: 5.45}))
+    second = band.choose(results({2: 1.39, 3: 1.43, 4: 1.46}, {2: 5.45, 3: 5.30, 4: 5.10}))
+    assert {row["code"] for row in first} == {3}
+    assert {row["code"] for row in second} == {3}
+    third = band.choose(results({2: 1.50, 3: 1.43, 4: 1.39}, {2: 5.40, 3: 5.30, 4: 5.45}))
+    assert {row["code"] for row in third} == {2}
+
+
+def test_curves_read_post_logs(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
+    import curves
+    (tmp_path / "post.log").write_text("gain_db = 12.4\nwidth_mhz = 1.59\nrejection_db = 6.22\n")
+    values = curves.figures(tmp_path)
+    assert values["width_mhz"] == pytest.approx(1.59) and values["rejection_db"] == pytest.approx(6.22)
+    (tmp_path / "post.log").write_text("gain_db = 12.4\nwidth_mhz = wide\nrejection_db = 6.22\n")
+    with pytest.raises(tones.MeasureError):
+        curves.figures(tmp_path)
+    (tmp_path / "post.log").write_text("gain_db = 12.4\n")
+    with pytest.raises(tones.MeasureError):
+        curves.figures(tmp_path)

@@ -154,31 +154,61 @@ SIGNOFF PASS. Capacitance is
 extracted, resistance is not, so each layout script computes the strap resistance of every
 switch-to-capacitor path from its own geometry and fails past its share of a 5 Ohm budget. Magic's
 extraction writes no nrd and nrs, so the extracted switches read about 14 Ohm below the schematic.
-The planted faults are a test-mux sense gate wired to the force line in the SPICE above the leaves
-(caught by row ron) and two baseband labels exchanged in the quad layout (caught by LVS).
+
+## Model, sequencer and flow
+
+The harmonic-transfer model in `model/` solves the switched-RC network exactly, one gate interval
+at a time, with the source, each switch's on-resistance and on-time, the quad-node capacitance and
+conductance, the four baseband capacitors and a third-order Gm polynomial. The model bench
+(`benches/model.py`) takes every parameter from block simulations at the same corner and band edge
+(`benches/blocks.py`), writes them to `params.json` in its run folder, and prints the IIP3 and the
+noise-figure estimate. The agreement bench (`benches/agreement.py`) runs its own short transient of
+the whole filter and compares the rejection at 3 MHz with the model's.
+
+The sequencer's self-checking testbench and reset test are in `tb/` and run in Icarus
+(`benches/sequencer.py`). `flow/run.py` takes the sequencer through the stock OpenROAD flow on
+sky130hd and times the routed design at the slow and fast corners with a 5% derate.
+
+The planted faults are a test-mux sense gate wired to the force line (caught by row ron), the Gm's
+cross-coupled capacitors returned to the same-side output (caught by project row model_node_cap on
+the model bench), the sequencer's side taken from the wrong state bit (caught by row
+sequencer_bench), and two baseband labels exchanged in the quad layout (caught by LVS).
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on every machine of this project, as
-well as ngspice, xschem, Icarus Verilog and the SKY130 PDK under `PDK_ROOT`. `.ci/run` installs what
-is missing. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-every failing item stands in `signoff/pending` with its reason.
+well as ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, the stock OpenROAD flow under
+`FLOW_HOME` and the SKY130 PDK under `PDK_ROOT`. `make` and `make test` first run `.ci/setup`, which
+installs the Debian packages and Python packages that are missing and stops if signoff, OpenROAD,
+Yosys or the PDK is not there. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists and layouts and runs the filter bench at typical, 470 and 698 MHz |
 | `make test` | the test suite, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make ip` | `build/ip/ketnpathfilter.spice`, the whole IP in one file for a receiver netlist |
+| `make flow` | the sequencer through the stock OpenROAD flow, results in `build/flow` |
+| `make midband` | the filter at 584 MHz at the three corners, recorded once and not in CI |
+| `make band` | the delay code over the band, chosen with the model, recorded once and not in CI |
+| `make curves` | the datasheet's plots from the last full run, the band sweep and the mid-band run |
 | `make crossings` | each block's short bench at the crossed corners, recorded once and not in CI |
 | `make load-shift` | the filter at tt, 698 MHz with the load quad clocked a quarter period late, recorded once |
+
+`cells/ketnpathfilter.sym` is an xschem symbol of the IP for a receiver schematic. It netlists as
+an instance of subcircuit ketnpathfilter and includes `build/ip/ketnpathfilter.spice`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf schematics and the hand-written SPICE above them |
+| `cells/` | xschem leaf schematics, the hand-written SPICE above them and the IP's symbol |
 | `layout/` | the scripts that draw the quad, MIM array and test mux, and their pictures |
-| `benches/` | ngspice decks and their measurement scripts |
+| `benches/` | ngspice decks, the model and agreement benches and the measurement scripts |
+| `model/` | the harmonic-transfer model |
 | `rtl/` | the sequencer |
+| `tb/` | the sequencer's testbench and reset test |
+| `flow/` | the sequencer's OpenROAD flow configuration, constraints and script |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | the design review table and notes on design failures |
-| `tests/` | pytest tests of the measurement and layout scripts, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet, the design review table, notes on design failures and the curves script |
+| `tests/` | pytest tests of the measurement, model, layout and bench scripts, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |

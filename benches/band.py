@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Delay code over the band, chosen with the model from block simulations at each frequency.
 
-Run by make band after a model run at the three corners, whose headers and netlists it reuses.
+Run by make band after a model run at the three corners, whose headers and netlists it reuses. The
+model gives the change with code and frequency, and the filter bench's runs at code 3 set the level.
 """
 
 import json
@@ -9,6 +10,8 @@ import os
 import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 import blocks
 import model
@@ -72,6 +75,35 @@ def score(width_mhz, rejection_db):
     return min(100 * (width_mhz / WIDTH_MHZ - 1), (rejection_db - REJECTION_DB) / DB_PER_PERCENT)
 
 
+def calibration(results, measured, corner, code):
+    """The transistors' width as a ratio and rejection as an offset over the model's at one code,
+    interpolated in frequency between the measured points."""
+    points = sorted(measured[code][corner])
+    frequencies = [flo for flo, _, _ in points]
+
+    def modelled(name, flo):
+        return float(np.interp(flo, FREQUENCIES, [results[corner][f"{step:.0f} {code}"][name] for step in FREQUENCIES]))
+
+    ratios = [width / modelled("width_mhz", flo) for flo, width, _ in points]
+    offsets = [rejection - modelled("rejection_db", flo) for flo, _, rejection in points]
+    return lambda flo: (float(np.interp(flo, frequencies, ratios)), float(np.interp(flo, frequencies, offsets)))
+
+
+def calibrated(results, measured):
+    """The model's figures moved onto the transistors' at the measured frequencies, each code by its
+    own runs where there are any and by code 3's elsewhere."""
+    out = {}
+    for corner, figures in results.items():
+        corrections = {code: calibration(results, measured, corner, code) for code in measured
+                       if len(measured[code][corner]) >= 2}
+        out[corner] = {}
+        for key, value in figures.items():
+            flo, code = key.split()
+            ratio, offset = corrections.get(int(code), corrections[3])(float(flo))
+            out[corner][key] = {"width_mhz": value["width_mhz"] * ratio, "rejection_db": value["rejection_db"] + offset}
+    return out
+
+
 def choose(results):
     table = []
     for flo in FREQUENCIES:
@@ -89,12 +121,38 @@ def choose(results):
     return table
 
 
+def measured_points(sources):
+    """Width and rejection of the filter bench from sign-off run folders, each given as CODE:FOLDER."""
+    measured = {}
+    for source in sources:
+        code, _, folder = source.partition(":")
+        if not code.isdigit() or not folder:
+            raise MeasureError(f"{source}: give a run folder as CODE:FOLDER")
+        points = measured.setdefault(int(code), {corner: [] for corner in CORNERS})
+        for run in sorted((Path(folder) / "spec" / "filter").glob("*_flo_*")):
+            corner, _, flo = run.name.partition("_flo_")
+            if corner not in CORNERS or "sample" in flo:
+                continue
+            values = dict(line.split(" = ") for line in (run / "post.log").read_text().splitlines() if " = " in line)
+            try:
+                points[corner].append((float(flo), float(values["width_mhz"]), float(values["rejection_db"])))
+            except (KeyError, ValueError):
+                raise MeasureError(f"{run}: no width or rejection") from None
+    if 3 not in measured:
+        raise MeasureError("no run folder at code 3")
+    for corner, points in measured[3].items():
+        if len(points) < 2:
+            raise MeasureError(f"{corner}: the filter bench ran at {len(points)} frequencies at code 3, two or more are needed")
+    return measured
+
+
 def main(argv):
-    """band.py SEED CORNER sweeps one corner; band.py SEED chooses from the three sweeps."""
-    if len(argv) not in (2, 3) or (len(argv) == 3 and argv[2] not in CORNERS):
-        raise MeasureError(f"usage: band.py SEED_RUN_FOLDER [{'|'.join(CORNERS)}]")
+    """band.py SEED CORNER sweeps one corner; band.py SEED CODE:RUN... chooses from the three sweeps,
+    with the model moved onto the filter bench's figures in the sign-off runs given."""
+    if len(argv) < 3:
+        raise MeasureError(f"usage: band.py SEED_RUN_FOLDER {'|'.join(CORNERS)} or band.py SEED_RUN_FOLDER RUN...")
     seed = Path(argv[1])
-    if len(argv) == 3:
+    if argv[2] in CORNERS:
         results = sweep_corner(seed, argv[2], seed / "sweep")
         (seed / f"sweep_{argv[2]}.json").write_text(json.dumps(results, indent=1) + "\n")
         return
@@ -104,7 +162,7 @@ def main(argv):
         if not path.is_file():
             raise MeasureError(f"{path}: no such file, run band.py {seed} {name} first")
         results[name] = json.loads(path.read_text())
-    table = choose(results)
+    table = choose(calibrated(results, measured_points(argv[2:])))
     (seed / "band.json").write_text(json.dumps({"results": results, "table": table}, indent=1) + "\n")
     print("| LO, MHz | Code | Width at ss_cold, MHz | Rejection at ff_hot, dB | Width at tt, MHz | Rejection at tt, dB |")
     print("|---|---|---|---|---|---|")

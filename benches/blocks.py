@@ -176,7 +176,7 @@ def gate_intervals(columns, flo):
     return intervals
 
 
-CODE_LINE = ".param code = {flo < 584e6 ? code470 : code698}"
+CODE_LINE = ".param code = {flo < codesplit ? code470 : code698}"
 
 
 def switch_gates(corner, code=None):

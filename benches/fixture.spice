@@ -5,7 +5,7 @@
 .include $ROOT/benches/lo_codes.spice
 
 * pulse-width code for this frequency
-.param code = {flo < 584e6 ? code470 : code698}
+.param code = {flo < codesplit ? code470 : code698}
 .param bit2 = {floor(code/4)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
 .param bit0 = {code - 2*floor(code/2)}

@@ -3,7 +3,7 @@ ketnpathfilter pulsegen: switch-gate pulses over all eight codes
 .include $ROOT/benches/lo_codes.spice
 
 * code for this frequency, carried to the script as a bench node
-.param code = {flo < 584e6 ? code470 : code698}
+.param code = {flo < codesplit ? code470 : code698}
 .param tlo = {1/flo}
 .param tstart = {4*tlo}
 .param tseg = {8*tlo}

@@ -168,3 +168,31 @@ def test_curves_read_post_logs(tmp_path):
     (tmp_path / "post.log").write_text("gain_db = 12.4\n")
     with pytest.raises(tones.MeasureError):
         curves.figures(tmp_path)
+
+
+def test_band_calibration_lands_on_the_measured_points():
+    import band
+    results = {corner: {} for corner in band.CORNERS}
+    for corner in band.CORNERS:
+        for flo in band.FREQUENCIES:
+            for code in band.CODES:
+                results[corner][f"{flo:.0f} {code}"] = {"width_mhz": 1.3 + 0.1 * (code - 3), "rejection_db": 5.0 - 0.1 * (code - 3)}
+    measured = {3: {corner: [(470e6, 1.43, 5.4), (698e6, 1.56, 5.2)] for corner in band.CORNERS}}
+    moved = band.calibrated(results, measured)
+    assert moved["ss_cold"]["470000000 3"]["width_mhz"] == pytest.approx(1.43)
+    assert moved["ss_cold"]["698000000 3"]["rejection_db"] == pytest.approx(5.2)
+    assert moved["ff_hot"]["470000000 4"]["width_mhz"] == pytest.approx(1.4 * 1.43 / 1.3)
+    assert moved["ff_hot"]["470000000 4"]["rejection_db"] == pytest.approx(4.9 + 0.4)
+    middle = moved["tt"][f"{band.FREQUENCIES[4]:.0f} 3"]["width_mhz"]
+    assert 1.43 < middle < 1.56
+
+
+def test_band_needs_two_measured_frequencies(tmp_path):
+    import band
+    run = tmp_path / "spec" / "filter" / "tt_flo_470000000.0"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text("width_mhz = 1.6\nrejection_db = 6.2\n")
+    with pytest.raises(tones.MeasureError):
+        band.measured_points([f"3:{tmp_path}"])
+    with pytest.raises(tones.MeasureError):
+        band.measured_points([str(tmp_path)])

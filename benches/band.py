@@ -122,16 +122,18 @@ def choose(results):
 
 
 def measured_points(sources):
-    """Width and rejection of the filter bench from sign-off run folders, each given as CODE:FOLDER."""
+    """Width and rejection of the filter bench from sign-off run folders, each given as CODE:FOLDER
+    or CODE:FOLDER:FLO where the folder holds runs at other codes too."""
     measured = {}
     for source in sources:
-        code, _, folder = source.partition(":")
+        code, _, rest = source.partition(":")
+        folder, _, only = rest.partition(":")
         if not code.isdigit() or not folder:
-            raise MeasureError(f"{source}: give a run folder as CODE:FOLDER")
+            raise MeasureError(f"{source}: give a run folder as CODE:FOLDER or CODE:FOLDER:FLO")
         points = measured.setdefault(int(code), {corner: [] for corner in CORNERS})
         for run in sorted((Path(folder) / "spec" / "filter").glob("*_flo_*")):
             corner, _, flo = run.name.partition("_flo_")
-            if corner not in CORNERS or "sample" in flo:
+            if corner not in CORNERS or "sample" in flo or (only and float(flo) != float(only)):
                 continue
             values = dict(line.split(" = ") for line in (run / "post.log").read_text().splitlines() if " = " in line)
             try:

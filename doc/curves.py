@@ -112,7 +112,7 @@ def band_plot(run, band, midband, out):
     for axes in (width_axes, rejection_axes):
         axes.set_xlabel("LO, MHz")
         axes.grid(True, alpha=0.3)
-        axes.legend(fontsize=6)
+        axes.legend(fontsize=6, loc="center")
     figure.tight_layout()
     figure.savefig(out / "band.png")
     plt.close(figure)

@@ -95,9 +95,10 @@ is listed in the project's pending list.
      - The model bench measures C_BB on the MIM array's extracted netlist, and C_p with the quad
        node's conductance on the quad, Gm and test mux netlists, at each corner and band edge, and
        prints cp_ff and cbb_pf beside its figures. The planted fault returns the Gm's
-       cross-coupled capacitors to the same-side output. At tt, 698 MHz C_p then reads 197 fF
-       against 43 fF, the model's rejection falls from 5.85 to 3.80 dB, and project row
-       model_node_cap fails
+       cross-coupled capacitors to the same-side output. In one model run at tt, 698 MHz on a
+       patched copy, C_p read 197 fF against 43 fF, the model's rejection fell from 5.85 to
+       3.80 dB, and project row model_node_cap failed. The CI run of cd6e38c caught it. The model
+       agrees with the transistors on rejection within 0.21 dB at every corner and band edge
      - model bench; row model_agreement; fault gm_cross_caps_same_side
    * - R3
      - The replica-mux delay M is missing from the divider window. With M above D a false pulse
@@ -136,9 +137,11 @@ and the signed figures from the CI run named in the README.
      - Width 1.27 MHz at ss_cold at both band edges while ff_hot kept 0.7 dB of rejection margin.
      - blocks the width row
      - The Gm holds its gain at ff_hot (nfets L 0.18, dummy-nfet neutralisation), so the ff_hot
-       quad node fell from 72 to 48 fF on the drawn core. Code 3 at both band edges, chosen by the
-       width and rejection rows together. C_BB centred at 48 units (note "Width at ss_cold against
-       rejection at ff_hot", attempts 2 and 3)
+       quad node fell from 72 to 48 fF on the drawn core. C_BB centred at 48 units. On the
+       corrected filter bench the codes are 2 at 470 MHz and 3 at 698 MHz, chosen by the width and
+       rejection rows together (note "Width at ss_cold against rejection at ff_hot", attempts 2 to
+       4). The CI run of cd6e38c reads the width 1.409 MHz at ss_cold, 698 MHz and the rejection
+       5.13 dB at ff_hot, 470 MHz
      - rows width and rejection at every corner; project row quad_node_cap
    * - R6
      - Rows lo_overlap and lo_gap unmet, and five filter samples cannot show the rule at 3 sigma.
@@ -195,8 +198,9 @@ and the signed figures from the CI run named in the README.
    * - 13
      - One more code step to remove the ff_hot overlap opens a wide gap at ss_cold.
      - loses margin
-     - The codes were chosen by the width and rejection rows at ss_cold and ff_hot: code 3 at both
-       band edges, against code 4 (note "Width at ss_cold against rejection at ff_hot")
+     - The codes are chosen by the width and rejection rows at ss_cold and ff_hot together: code 2
+       below 689 MHz and code 3 at 698 MHz (note "Width at ss_cold against rejection at ff_hot",
+       attempt 4, and the datasheet's section "Delay code")
      - rows width and rejection
    * - 14
      - Fewer devices alone do not bring CI under 40 minutes.
@@ -229,3 +233,12 @@ and the signed figures from the CI run named in the README.
        (note "Departures from the architecture plan") it reads 1.409 MHz
      - tests of the tone measurement with a start-up transient, an LO leak and a blocker at both
        band edges; row width
+   * - 18
+     - A slip in the sequencer, such as the side taken from the wrong state bit, would connect the
+       pads to the wrong node in test mode with nothing to see it.
+     - hides a logic fault
+     - A self-checking testbench against its own reference model over every state of both sides,
+       reset at every state and strobes with test mode off, and a reset test for unknown outputs,
+       both in Icarus. The planted fault takes the side from state bit 1: the testbench reported
+       2252 failures in a run on a patched copy, and the CI run of cd6e38c caught it
+     - rows sequencer_bench and sequencer_reset; fault sequencer_side_bit

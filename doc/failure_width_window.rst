@@ -110,3 +110,41 @@ tree with the unit count and code set (codes through the sweep parameter of a co
 the first table). The signed figures of every corner are those of the CI run named in the README.
 Note that the margin on both rows is small, and that the crossed corners are outside it (see the
 README).
+
+Attempt 4: the code by the rule over the band
+---------------------------------------------
+
+The figures of attempt 3 came from a filter bench that settled for 0.5 us and let the LO leak into
+the centre tone (note "Filter bench read the width wide"). On the corrected bench, with the
+extracted quad as the load quad, the CI run of af0e6e1 read the width 1.372 MHz at ss_cold,
+698 MHz, and the row was missed again. With the load quad as eight bare switches (note "Departures
+from the architecture plan"), the CI run of e529134 read, at C_BB of 48 units:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - ss_cold 470: width, MHz
+     - ss_cold 698: width, MHz
+     - ff_hot 470: rejection, dB
+     - ff_hot 698: rejection, dB
+   * - 3
+     - 1.408
+     - 1.409
+     - 5.22
+     - 5.17
+   * - 2
+     - 1.443
+     - 1.455
+     - 5.13
+     - 5.04
+
+The code-2 line comes from one run of ``signoff sim signoff/ketnpathfilter.toml filter --corner
+ss_cold,ff_hot --at flo=470e6,698e6 --samples 0`` on a copy of the tree with both codes at 2.
+
+Each code is scored by the smaller of its width margin at ss_cold and its rejection margin at
+ff_hot, with 0.066 dB of rejection counted as 1% of width (the slope of one pole at 3 MHz). At
+470 MHz code 2 scores 2.0% against 0.5% for code 3. At 698 MHz code 3 scores 0.63% against 0.54%
+for code 2. The model, moved onto these runs and the run at 584 MHz, gives the same rule across the
+band (make band, datasheet section "Delay code"): code 2 from 470 to 680 MHz and code 3 at
+698 MHz. The codes are now 2 below 689 MHz and 3 above. C_BB stays at 48 units.

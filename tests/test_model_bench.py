@@ -196,3 +196,15 @@ def test_band_needs_two_measured_frequencies(tmp_path):
         band.measured_points([f"3:{tmp_path}"])
     with pytest.raises(tones.MeasureError):
         band.measured_points([str(tmp_path)])
+
+
+def test_band_reads_one_frequency_of_a_run(tmp_path):
+    import band
+    for corner in band.CORNERS:
+        for flo, width in ((470e6, 1.44), (698e6, 1.41)):
+            run = tmp_path / "spec" / "filter" / f"{corner}_flo_{flo:.1f}"
+            run.mkdir(parents=True)
+            (run / "post.log").write_text(f"width_mhz = {width}\nrejection_db = 6.0\n")
+    measured = band.measured_points([f"3:{tmp_path}:698e6", f"2:{tmp_path}:470e6", f"3:{tmp_path}:470e6"])
+    assert measured[2]["tt"] == [(470e6, 1.44, 6.0)]
+    assert sorted(measured[3]["tt"]) == [(470e6, 1.44, 6.0), (698e6, 1.41, 6.0)]

@@ -23,85 +23,87 @@ phase on.
 ## Results
 
 The table below is `build/signoff/ketnpathfilter/spec/table.md` of one run of `.ci/run` on commit
-af0e6e1, in a fresh clone with an empty HOME, whose verdict was SIGNOFF OPEN, with SIGNOFF PASS for
-the quad, MIM array and test mux in their own configurations. Every bench simulates the quad, the MIM
-array and the test mux from their C-only extraction, and the LO chain and the Gm from their schematic
-netlists, which is why signoff calls each figure "on the schematic". Rows that are not measured
-belong to parts not built yet. They stand in `signoff/pending` with the width row and the project's
-three LO timing rows.
+cd6e38c, in a fresh clone with an empty HOME, whose verdict was SIGNOFF OPEN, with SIGNOFF PASS for
+the quad, MIM array and test mux in their own configurations. Every transistor bench simulates the
+quad, the MIM array and the test mux from their C-only extraction, and the LO chain and the Gm from
+their schematic netlists, which is why signoff calls each figure "on the schematic". The model rows
+come from the harmonic-transfer model with parameters from block simulations at the same corner, and
+the logic rows from Icarus and the stock OpenROAD flow. The three planted faults of this
+configuration were caught. The only rows missed are the project's three LO timing rows, which stand
+in `signoff/pending` as out of reach after three recorded attempts. The datasheet
+(`doc/datasheet.rst`) gives the margin of every row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole filter on transistors with its LO chain running: rejection at 3 MHz offset, typical | at least 5 | 6.2228 | dB | tt flo=698000000.0 | 6.2228 | 6.2456 | met on the schematic |
-| whole filter on transistors with its LO chain running: rejection at 3 MHz offset, every corner | at least 5 | 5.2607 | dB | ff_hot flo=470000000.0 | 5.2607 | 7.0004 | met on the schematic |
-| rejection at 3 MHz offset over a short fixed-seed mismatch run (LO skew and switch matching), 698 MHz | at least 5 | 6.0002 | dB | tt flo=698000000.0 sample 4 | 6.0002 | 6.2338 | met on the schematic |
-| gain from source EMF to Gm output at the LO frequency, test mux off; transistors, every corner | at least 8 | 11.683 | dB | ss_cold flo=698000000.0 | 11.683 | 12.817 | met on the schematic |
-| width within 1 dB of centre gain; transistors, every corner | at least 1.4 | 1.3717 | MHz | ss_cold flo=698000000.0 | 1.3717 | 1.855 | missed on the schematic |
-| rejection at 3 MHz offset, worse side; extracted core, every corner | at least 5 | 5.2607 | dB | ff_hot flo=470000000.0 | 5.2607 | 7.0004 | met on the schematic |
-| gain drop under a 0.15 V peak differential blocker 3 MHz off; transistors, every corner | at most 1 | 0.13574 | dB | ss_cold flo=698000000.0 | 0.06205 | 0.13574 | met on the schematic |
+| whole filter on transistors with its LO chain running: rejection at 3 MHz offset, typical | at least 5 | 6.1144 | dB | tt flo=698000000.0 | 6.1144 | 6.1258 | met on the schematic |
+| whole filter on transistors with its LO chain running: rejection at 3 MHz offset, every corner | at least 5 | 5.1348 | dB | ff_hot flo=470000000.0 | 5.1348 | 6.9178 | met on the schematic |
+| rejection at 3 MHz offset over a short fixed-seed mismatch run (LO skew and switch matching), 698 MHz | at least 5 | 6.0507 | dB | tt flo=698000000.0 sample 4 | 6.0507 | 6.2095 | met on the schematic |
+| gain from source EMF to Gm output at the LO frequency, test mux off; transistors, every corner | at least 8 | 11.653 | dB | ss_cold flo=470000000.0 | 11.653 | 12.795 | met on the schematic |
+| width within 1 dB of centre gain; transistors, every corner | at least 1.4 | 1.4087 | MHz | ss_cold flo=698000000.0 | 1.4087 | 1.8825 | met on the schematic |
+| rejection at 3 MHz offset, worse side; extracted core, every corner | at least 5 | 5.1348 | dB | ff_hot flo=470000000.0 | 5.1348 | 6.9178 | met on the schematic |
+| gain drop under a 0.15 V peak differential blocker 3 MHz off; transistors, every corner | at most 1 | 0.10748 | dB | tt flo=698000000.0 | 0.041107 | 0.10748 | met on the schematic |
 | held-on switch resistance through the test mux against direct, worst switch; transistors, every corner | at most 10 | 1.5966 | % | ff_hot | 1.5026 | 1.5966 | met on the schematic |
 | held-on switch resistance through the test mux against direct, worst switch; mismatch run | at most 10 | 1.5521 | % | tt sample 8 | 1.5132 | 1.5521 | met on the schematic |
-| IIP3 with tones 3 and 5.6 MHz off and IM3 at 400 kHz, peak per tone at the EMF; model | at least 0.32 |  | V |  |  |  | not measured |
-| supply current at 1.8 V, 27 C, 698 MHz, load quad excluded; transistors | at most 12 | 2.8819 | mA | tt flo=698000000.0 | 2.8819 | 2.8819 | met on the schematic |
-| stretch: rejection at 3 MHz offset, typical | at least 7 | 6.2228 | dB | tt flo=698000000.0 | 6.2228 | 6.2456 | missed on the schematic (stretch) |
-| stretch: noise figure over 1 kOhm, an estimate from .noise through the model | at most 6 |  | dB |  |  |  | not measured (stretch) |
-| model against the extracted transistors on 3 MHz rejection, parameters from the same corner | at most 1 |  | dB |  |  |  | not measured |
+| IIP3 with tones 3 and 5.6 MHz off and IM3 at 400 kHz, peak per tone at the EMF; model | at least 0.32 | 3.2382 | V | ff_hot flo=470000000.0 | 3.2382 | 3.655 | met on the schematic |
+| supply current at 1.8 V, 27 C, 698 MHz, load quad excluded; transistors | at most 12 | 2.8826 | mA | tt flo=698000000.0 | 2.8826 | 2.8826 | met on the schematic |
+| stretch: rejection at 3 MHz offset, typical | at least 7 | 6.1144 | dB | tt flo=698000000.0 | 6.1144 | 6.1258 | missed on the schematic (stretch) |
+| stretch: noise figure over 1 kOhm, an estimate from .noise through the model | at most 6 | 3.1596 | dB | ss_cold flo=470000000.0 | 2.6096 | 3.1596 | met on the schematic (stretch) |
+| model against the extracted transistors on 3 MHz rejection, parameters from the same corner | at most 1 | 0.2127 | dB | ff_hot flo=470000000.0 | 0.0289 | 0.2127 | met on the schematic |
 | phase margin of the Gm's self-bias loop | at least 60 | 65.49 | deg | ss_cold | 65.49 | 78.19 | met on the schematic |
 | phase margin of the squarer's self-bias loop | at least 60 | 89.82 | deg | ss_cold | 89.82 | 95.98 | met on the schematic |
-| time from the supply reaching 90% until the Gm output common mode is within 2% of its final value | at most 1000 | 264.8 | ns | tt | 215.3 | 264.8 | met on the schematic |
-| time from the supply reaching 90% until both squarer outputs swing rail to rail within 10% | at most 1000 | 0.7166 | ns | ss_cold | 0.7159 | 0.7166 | met on the schematic |
-| self-checking bench of the sequencer against its reference model | at most 0 |  |  |  |  |  | not measured |
-| outputs that are unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| routing and DRC violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| time from the supply reaching 90% until the Gm output common mode is within 2% of its final value | at most 1000 | 258.4 | ns | tt | 210.2 | 258.4 | met on the schematic |
+| time from the supply reaching 90% until both squarer outputs swing rail to rail within 10% | at most 1000 | 0.7163 | ns | ff_hot | 0.7159 | 0.7163 | met on the schematic |
+| self-checking bench of the sequencer against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 8.8629 | ns | tt | 8.8629 | 8.8629 | met |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.129 | ns | tt | 0.129 | 0.129 | met |
 | quad-node capacitance per side with every switch off: switches, Gm, test gates, bias and wiring | at most 70 | 51.26 | fF | ss_cold flo=698000000.0 | 38.742 | 51.26 | met on the schematic |
-| smallest gap between adjacent switch gates at Vth, whole filter; negative is an overlap | at least 0 | -35.148 | ps | ff_hot flo=470000000.0 | -35.148 | 8.5219 | missed on the schematic |
-| largest gap between adjacent switch gates at Vth, whole filter | at most 10 | 18.144 | ps | ss_cold flo=698000000.0 | -21.857 | 18.144 | missed on the schematic |
+| smallest gap between adjacent switch gates at Vth, whole filter; negative is an overlap | at least 0 | -37.412 | ps | ff_hot flo=470000000.0 | -37.412 | 7.8442 | missed on the schematic |
+| largest gap between adjacent switch gates at Vth, whole filter | at most 10 | 18.149 | ps | ss_cold flo=698000000.0 | -25.08 | 18.149 | missed on the schematic |
 | slivers and missing pulses on the switch gates over the filter window | at most 0 | 0 |  | tt flo=470000000.0 | 0 | 0 | met on the schematic |
 | swing of ck and ckb, the lower, as a share of vdd, from a 2xLO sine of 0.2 V peak a side | at least 90 | 102.88 | % | ff_hot amp=0.2 flo=470000000.0 | 102.88 | 109.95 | met on the schematic |
 | slivers and missing pulses on the switch gates from a 2xLO sine of 0.2 V peak a side | at most 0 | 0 |  | tt amp=0.2 flo=470000000.0 | 0 | 0 | met on the schematic |
-| smallest gap between adjacent switch gates at Vth, mean less 3 sigma over 30 mismatch samples of the LO chain | at least 0 | -27.533 | ps | ff_hot amp=0.4 flo=470000000.0, 3sigma of 30 samples | -27.533 | -13.827 | missed on the schematic |
+| smallest gap between adjacent switch gates at Vth, mean less 3 sigma over 30 mismatch samples of the LO chain | at least 0 | -31.4 | ps | ff_hot amp=0.4 flo=470000000.0, 3sigma of 30 samples | -31.4 | -18.403 | missed on the schematic |
+| quad-node capacitance per side that the model takes from its own block simulation | at most 70 | 51.26 | fF | ss_cold flo=698000000.0 | 38.742 | 51.26 | met on the schematic |
 
-The filter's margins on its two binding rows, from the same run:
+The filter's margins on its two binding rows, from the same run (code 2 at 470 MHz, code 3 at 698 MHz):
 
 | Corner, MHz | Width, MHz | Margin on 1.4 MHz | Rejection, dB | Margin on 5 dB |
 |---|---|---|---|---|
-| tt, 470 | 1.601 | +14.3% | 6.25 | +1.25 |
-| tt, 698 | 1.592 | +13.7% | 6.22 | +1.22 |
-| ss_cold, 470 | 1.404 | +0.3% | 7.00 | +2.00 |
-| ss_cold, 698 | 1.372 | -2.0% | 6.97 | +1.97 |
-| ff_hot, 470 | 1.855 | +32.5% | 5.26 | +0.26 |
-| ff_hot, 698 | 1.839 | +31.3% | 5.26 | +0.26 |
+| tt, 470 | 1.629 | +16.3% | 6.13 | +1.13 |
+| tt, 698 | 1.620 | +15.7% | 6.11 | +1.11 |
+| ss_cold, 470 | 1.443 | +3.1% | 6.92 | +1.92 |
+| ss_cold, 698 | 1.409 | +0.6% | 6.86 | +1.86 |
+| ff_hot, 470 | 1.882 | +34.5% | 5.13 | +0.13 |
+| ff_hot, 698 | 1.866 | +33.3% | 5.17 | +0.17 |
 
 The width is narrowest at ss_cold, where the MIM is 12% high, and the rejection lowest at ff_hot,
-where it is 12% low. With C_BB of 48 units a capacitor the width misses 1.4 MHz at ss_cold, 698 MHz
-by 2%, while ff_hot keeps 0.26 dB of rejection. The CI run of b50b26c had read the width 1.421 MHz
-there, because its filter bench settled for only 0.5 us and let the LO leak into the centre tone
-(note "Filter bench read the width wide"). At the crossed corners the margins are different (note
-"Crossed corners"). The gates of adjacent phases overlap at Vth at ff_hot by up to 35 ps and leave a
-gap of up to 18 ps at ss_cold, which is what the LO timing rows measure.
+where it is 12% low. C_BB of 48 units a capacitor and the codes sit between the two rows (note
+"Width at ss_cold against rejection at ff_hot", attempt 4). The margins are small on both. At the
+crossed corners they are different (note "Crossed corners"). The model agrees with the transistors
+on the rejection within 0.21 dB at every corner and band edge.
 
 Minutes of each simulation in that run, one thread a simulation with up to eight at a time on 8
 cores (from the run folders' file times):
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
-| filter | 11 | 11.7 to 14.6 | 142 |
-| blocker | 6 | 10.1 to 11.7 | 63 |
-| lochain | 36 | 0.2 to 0.4 | 13 |
-| startup | 3 | 1.8 to 2.7 | 7 |
-| testmux | 13 | 0.1 | 1.5 |
-| cquad | 6 | under 0.1 | 0.1 |
-| stability | 3 | under 0.1 | 0.1 |
+| filter | 11 | 10.3 to 14.4 | 134 |
+| blocker | 6 | 10.7 to 13.2 | 70 |
+| agreement | 6 | 5.9 to 6.9 | 38 |
+| lochain | 36 | 0.2 to 0.5 | 13 |
+| startup | 3 | 1.7 to 3.1 | 7 |
+| model | 6 | 0.5 to 0.7 | 4 |
+| testmux | 13 | 0.1 to 0.2 | 1.5 |
+| flow | 1 | 1.4 | 1.4 |
+| stability, cquad, sequencer | 10 | under 0.1 | 0.2 |
 
-The whole `.ci/run` took 34.2 minutes on 8 cores and 207 CPU minutes (user and system time of the
-run), against an aim of 30 minutes and 240 CPU minutes and a limit of 40 minutes. The run of b50b26c
-took 45.5 minutes and 277 CPU minutes. Device bypass (ngspice's bypass option) cut a filter run by
-17%, and the blocker bench's three cases now take 1.04 us each against 1.0, 1.5 and 1.5 us, while the
-filter bench settles for 0.7 us against 0.5 us. Another simulation ran on one core beside this run
-for about ten of its minutes. signoff starts the runs in the order of the locked rows, so the eleven
-filter runs go first and the last blocker run started 23 minutes in and ended at 33 minutes.
+The whole `.ci/run` took 37.0 minutes on 8 cores and 274 CPU minutes (user and system time of the
+run), against an aim of 30 minutes and 240 CPU minutes and a limit of 40 minutes. On a 2-core machine
+that is about 137 minutes of simulation, past the 120 minutes of CI, so the CPU aim is not met. The
+agreement bench's six transient runs added 38 minutes. signoff starts the runs in the order of the
+locked rows, so the eleven filter runs go first, and the last blocker run started 22 minutes in.
 
 ## Blocks
 
@@ -122,8 +124,8 @@ filter runs go first and the last blocker run started 23 minutes in and ended at
 The leaves are xschem schematics in `cells/`, drawn by hand with a size reason beside each device.
 `cells/lochain.spice` and `cells/ketnpathfilter.spice` connect them. The quad, the MIM array and the
 test mux are drawn by the scripts in `layout/` and every bench simulates their C-only extraction. The
-nets to the blocks that are not drawn keep estimated wire loads. The pulse-width code, 3 at both band
-edges for every corner, is in `benches/lo_codes.spice`.
+nets to the blocks that are not drawn keep estimated wire loads. The pulse-width code, 2 below 689 MHz
+and 3 above for every corner, is in `benches/lo_codes.spice`.
 
 | Port | Direction | Description |
 |---|---|---|

@@ -187,7 +187,7 @@ Yosys or the PDK is not there. Only a run whose last line is `SIGNOFF PASS` is s
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists and layouts and runs the filter bench at typical, 470 and 698 MHz |
+| `make` | builds the netlists and layouts and runs the filter bench at typical, 470 and 698 MHz, printing each row; it ends with signoff sim's status, which is non-zero while rows are missed there (today lo_overlap and the stretch rejection) |
 | `make test` | the test suite, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make ip` | `build/ip/ketnpathfilter.spice`, the whole IP in one file for a receiver netlist |
 | `make flow` | the sequencer through the stock OpenROAD flow, results in `build/flow` |

@@ -6,9 +6,6 @@
 
 * pulse-width code for this frequency
 .param code = {flo < codesplit ? code470 : code698}
-.param bit2 = {floor(code/4)}
-.param bit1 = {floor(code/2) - 2*floor(code/4)}
-.param bit0 = {code - 2*floor(code/2)}
 
 * supplies of the IP alone, so idd is its own
 vdd vdd 0 {vdd}

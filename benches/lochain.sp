@@ -3,9 +3,6 @@ ketnpathfilter LO chain: squarer swing and switch-gate handovers, short run for 
 .include $ROOT/benches/lo_codes.spice
 
 .param code = {flo < codesplit ? code470 : code698}
-.param bit2 = {floor(code/4)}
-.param bit1 = {floor(code/2) - 2*floor(code/4)}
-.param bit0 = {code - 2*floor(code/2)}
 .param tlo = {1/flo}
 
 * supplies: the quad drivers have their own

@@ -8,9 +8,6 @@ ketnpathfilter startup: supply ramp with the LO running, Gm bias and squarer swi
 * where the squarer and the dividers are fastest to fall behind
 .param lo = 698e6
 .param code = {code698}
-.param bit2 = {floor(code/4)}
-.param bit1 = {floor(code/2) - 2*floor(code/4)}
-.param bit0 = {code - 2*floor(code/2)}
 
 * supply ramps from 0 to vdd in 100 ns
 vdd vdd 0 pwl(0 0 100n {vdd})

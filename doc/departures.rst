@@ -11,7 +11,8 @@ Gm with split gates
 The plan's Gm is a pair of plain inverters biased at their trip point by R_F. At ss_cold the two
 thresholds add up to about the 1.62 V supply, so both devices sit below threshold and the Gm drew
 21 uA with a gain of -7.6 dB in the gm block bench (see the note on the Gm self-bias at ss_cold). Each inverter now has
-its nfet and pfet gates coupled through their own 1 pF C_C. The nfet gate is still biased from the
+its nfet and pfet gates coupled through their own C_C (1 pF in the first cut, 0.30 pF since the
+note on the coupling-capacitor plates). The nfet gate is still biased from the
 output by R_F, and the pfet gate takes its bias through R_P from a diode mirror fed by a resistor.
 The cell is still an inverter-type Gm with high-value bias resistors, and a resistor reference has
 no zero-current state, so no start-up circuit is needed.

@@ -133,6 +133,24 @@ def join_continuations(text):
     return re.sub(r"\n\+", " ", text)
 
 
+def feedback_instance(subckt, instance, node):
+    """The named instance, or in an extracted cell, whose devices are renumbered, the one poly
+    resistor with a terminal on node (the first segment of R_F when it is drawn in pieces)."""
+    lines = join_continuations(subckt).splitlines()
+    if any(line.split() and line.split()[0].lower() == instance.lower() for line in lines):
+        return instance
+    found = [fields[0] for fields in (line.split() for line in lines)
+             if len(fields) > 3 and fields[0][0] in "xX" and "res_high_po" in line_model(fields)
+             and node in fields[1:3]]
+    if len(found) != 1:
+        raise MeasurementError(f"no instance {instance} in the subcircuit, and {len(found)} poly resistors on {node}")
+    return found[0]
+
+
+def line_model(fields):
+    return next((field for field in fields[1:] if field.startswith("sky130_fd_pr__")), "")
+
+
 def insert_probe(subckt, instance, node):
     """Cut the named instance's terminal on node and put the Tian probe in between."""
     lines = join_continuations(subckt).splitlines()
@@ -226,7 +244,8 @@ def main():
     for cell, probes in LOOPS.items():
         for instance, node in probes:
             deck = folder / f"stability_{cell}_{instance}.sp"
-            write_deck(deck, header, cells, cell, instance, node)
+            cut = feedback_instance(extract_subckt(cells, cell), instance, node)
+            write_deck(deck, header, cells, cell, cut, node)
             log = folder / f"stability_{cell}_{instance}.log"
             with open(log, "w") as handle:
                 run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
@@ -234,7 +253,7 @@ def main():
             text = log.read_text()
             if run.returncode != 0 or re.search(r"^\s*Error", text, re.M):
                 raise MeasurementError(f"ngspice failed on {deck.name}, see {log.name}")
-            margin, crossing, dc_db = measure(folder, cell, instance)
+            margin, crossing, dc_db = measure(folder, cell, cut)
             print(f"{cell} {instance}: {margin:.1f} deg at {crossing:.4g} Hz, {dc_db:.1f} dB at {START_HZ:g} Hz")
             results.setdefault(cell, []).append((margin, crossing))
     for cell, margins in results.items():

@@ -136,6 +136,29 @@ def test_probe_on_wrong_node_fails():
         stability.insert_probe(SUBCKT, "XRFP", "gn")
 
 
+EXTRACTED = """.subckt gm xp xn outp outn vdd vss
+X3 xp gp sky130_fd_pr__cap_mim_m3_1 l=12 w=12
+X12 gp net_n1_375_n57_15 vss sky130_fd_pr__res_high_po_0p35 l=50
+X30 outp net_n2_975_n57_15 vss sky130_fd_pr__res_high_po_0p35 l=50
+X7 outp gp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.18
+.ends
+"""
+
+
+def test_named_instance_is_kept():
+    assert stability.feedback_instance(SUBCKT, "XRFP", "gp") == "XRFP"
+
+
+def test_extracted_cell_is_cut_at_its_one_resistor_on_the_node():
+    assert stability.feedback_instance(EXTRACTED, "XRFP", "gp") == "X12"
+
+
+def test_extracted_cell_with_two_resistors_on_the_node_fails():
+    doubled = EXTRACTED.replace("X30 outp", "X30 gp")
+    with pytest.raises(stability.MeasurementError, match="2 poly resistors on gp"):
+        stability.feedback_instance(doubled, "XRFP", "gp")
+
+
 def test_missing_subckt_fails():
     with pytest.raises(stability.MeasurementError, match="no subcircuit"):
         stability.extract_subckt(SUBCKT, "squarer")

@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .DEFAULT_GOAL := all
 -include rtl/rtl.mk
 
-LAYOUTS := quad mimarray testmux
+LAYOUTS := quad mimarray testmux gm
 CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_passives_low,ff_hot_passives_high,sf_cold,fs_cold
 PYTHON_EXE ?= /opt/eda/bin/python3
 

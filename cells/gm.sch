@@ -12,21 +12,13 @@ C {devices/iopin.sym} -300 -40 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -300 0 0 0 {name=p6 lab=vss}
 T {AC-coupled current-reuse inverter Gm, outp = -A xp and outn = -A xn} -300 -300 0 0 0.3 0.3 {}
 T {v(outp) - v(outn) = -A (v(xp) - v(xn)), A about 5.2 at tt and ff_hot and 4.4 at ss_cold, 698 MHz, into the load quad} -300 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=CCNP model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=CCNP model=cap_mim_m3_1 W=12.0 L=12.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=l1 lab=xp}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l2 lab=gp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -200 0 0 {name=CCPP model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -200 0 0 {name=CCPP model=cap_mim_m3_1 W=12.0 L=12.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 -230 0 0 {name=l3 lab=xp}
 C {devices/lab_pin.sym} 150 -170 0 0 {name=l4 lab=hp}
 T {C_C W 12 L 12: 0.30 pF, bottom plate c1 on the gate side. At 1 pF its plate was 10 fF} -40 -140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 -50 0 0 {name=CPLGP m=1 value=3.9f}
-C {devices/lab_pin.sym} 0 -80 0 0 {name=l66 lab=gp}
-C {devices/lab_pin.sym} 0 -20 0 0 {name=l67 lab=vss}
-C {devices/capa.sym} 150 -50 0 0 {name=CPLHP m=1 value=3.9f}
-C {devices/lab_pin.sym} 150 -80 0 0 {name=l68 lab=hp}
-C {devices/lab_pin.sym} 150 -20 0 0 {name=l69 lab=vss}
-T {C_C bottom plates to substrate, estimated until the layout is extracted: met3 12.4 x 12.4,} -40 10 0 0 0.2 0.2 {}
-T {12.37 aF/um2 and 40.99 aF/um in Magic, 3.9 fF each} -40 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -200 0 0 {name=RBP W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -230 0 0 {name=l5 lab=xp}
 C {devices/lab_pin.sym} 300 -170 0 0 {name=l6 lab=vss}
@@ -55,31 +47,23 @@ C {devices/lab_pin.sym} 550 70 0 0 {name=l19 lab=vbp}
 C {devices/lab_pin.sym} 550 130 0 0 {name=l20 lab=hp}
 C {devices/lab_pin.sym} 530 100 0 0 {name=l21 lab=vss}
 T {R_P L 50: 50 kOhm feeds the mirror bias to the pfet gate} 510 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 350 0 0 {name=CXNP model=cap_mim_m3_1 W=2.15 L=2.15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 350 0 0 {name=CXNP model=cap_mim_m3_1 W=2.25 L=2.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 320 0 0 {name=l22 lab=gp}
 C {devices/lab_pin.sym} 0 380 0 0 {name=l23 lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 350 0 0 {name=CXPP model=cap_mim_m3_1 W=1.9 L=1.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 350 0 0 {name=CXPP model=cap_mim_m3_1 W=1.95 L=1.95 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 320 0 0 {name=l24 lab=hp}
 C {devices/lab_pin.sym} 150 380 0 0 {name=l25 lab=outn}
-T {W 2.15 L 2.15: 10.6 fF, with the dummy beside it against the nfet gate and its C_C plate} -40 410 0 0 0.2 0.2 {}
-T {W 1.9 L 1.9 beside it: 8.4 fF against the pfet gate and its plate. The MIM is 14% high} -40 435 0 0 0.2 0.2 {}
+T {W 2.25 L 2.25: 11.5 fF, with the dummy beside it against the nfet gate, its C_C plate and wiring} -40 410 0 0 0.2 0.2 {}
+T {W 1.95 L 1.95 beside it: 8.8 fF against the pfet gate, its plate and wiring. The MIM is 14% high} -40 435 0 0 0.2 0.2 {}
 T {at ss_cold, where A is low, and 13% low at ff_hot, so the dummies take the rest} -40 460 0 0 0.2 0.2 {}
 T {bottom plates c1 on the opposite output, away from the gates} -40 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=CCNN model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=CCNN model=cap_mim_m3_1 W=12.0 L=12.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -230 0 0 {name=l26 lab=xn}
 C {devices/lab_pin.sym} 900 -170 0 0 {name=l27 lab=gn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 -200 0 0 {name=CCPN model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 -200 0 0 {name=CCPN model=cap_mim_m3_1 W=12.0 L=12.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1050 -230 0 0 {name=l28 lab=xn}
 C {devices/lab_pin.sym} 1050 -170 0 0 {name=l29 lab=hn}
 T {C_C W 12 L 12: 0.30 pF, bottom plate c1 on the gate side. At 1 pF its plate was 10 fF} 860 -140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 -50 0 0 {name=CPLGN m=1 value=3.9f}
-C {devices/lab_pin.sym} 900 -80 0 0 {name=l70 lab=gn}
-C {devices/lab_pin.sym} 900 -20 0 0 {name=l71 lab=vss}
-C {devices/capa.sym} 1050 -50 0 0 {name=CPLHN m=1 value=3.9f}
-C {devices/lab_pin.sym} 1050 -80 0 0 {name=l72 lab=hn}
-C {devices/lab_pin.sym} 1050 -20 0 0 {name=l73 lab=vss}
-T {C_C bottom plates to substrate, estimated until the layout is extracted: met3 12.4 x 12.4,} 860 10 0 0 0.2 0.2 {}
-T {12.37 aF/um2 and 40.99 aF/um in Magic, 3.9 fF each} 860 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 -200 0 0 {name=RBN W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -230 0 0 {name=l30 lab=xn}
 C {devices/lab_pin.sym} 1200 -170 0 0 {name=l31 lab=vss}
@@ -108,14 +92,14 @@ C {devices/lab_pin.sym} 1450 70 0 0 {name=l44 lab=vbp}
 C {devices/lab_pin.sym} 1450 130 0 0 {name=l45 lab=hn}
 C {devices/lab_pin.sym} 1430 100 0 0 {name=l46 lab=vss}
 T {R_P L 50: 50 kOhm feeds the mirror bias to the pfet gate} 1410 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 350 0 0 {name=CXNN model=cap_mim_m3_1 W=2.15 L=2.15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 350 0 0 {name=CXNN model=cap_mim_m3_1 W=2.25 L=2.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 320 0 0 {name=l47 lab=gn}
 C {devices/lab_pin.sym} 900 380 0 0 {name=l48 lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 350 0 0 {name=CXPN model=cap_mim_m3_1 W=1.9 L=1.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 350 0 0 {name=CXPN model=cap_mim_m3_1 W=1.95 L=1.95 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1050 320 0 0 {name=l49 lab=hn}
 C {devices/lab_pin.sym} 1050 380 0 0 {name=l50 lab=outp}
-T {W 2.15 L 2.15: 10.6 fF, with the dummy beside it against the nfet gate and its C_C plate} 860 410 0 0 0.2 0.2 {}
-T {W 1.9 L 1.9 beside it: 8.4 fF against the pfet gate and its plate. The MIM is 14% high} 860 435 0 0 0.2 0.2 {}
+T {W 2.25 L 2.25: 11.5 fF, with the dummy beside it against the nfet gate, its C_C plate and wiring} 860 410 0 0 0.2 0.2 {}
+T {W 1.95 L 1.95 beside it: 8.8 fF against the pfet gate, its plate and wiring. The MIM is 14% high} 860 435 0 0 0.2 0.2 {}
 T {at ss_cold, where A is low, and 13% low at ff_hot, so the dummies take the rest} 860 460 0 0 0.2 0.2 {}
 T {bottom plates c1 on the opposite output, away from the gates} 860 485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 550 0 0 {name=MB L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

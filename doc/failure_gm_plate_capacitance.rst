@@ -110,7 +110,8 @@ and test mux:
 
 The stability bench (``signoff sim signoff/ketnpathfilter.toml stability --corner
 tt,ss_cold,ff_hot --samples 0``) reads 81.8, 75.1 and 87.3 deg against 72.1, 65.5 and 78.2 deg
-before, and the startup bench at tt reads 88.7 ns against 259 ns.
+before, and the startup bench at tt (``--out build/startrun``) reads 88.7 ns against 258.4 ns in the CI run of
+cd6e38c.
 
 The input conductance at ss_cold, 698 MHz is still 18 uS more negative than before. By the plan's
 pole formula that narrows the band there by about 0.7% before C_BB is re-centred; the filter bench

@@ -117,13 +117,14 @@ locked rows, so the eleven filter runs go first, and the last blocker run starte
 | phasegate | pk = NAND2(NAND3(delayed clock inverted, replica clock, divider output), NAND2(holdk, tm)), four of them |
 | quad | eight 10 um nfet switches with the four final LO drivers, drawn |
 | mimarray | four baseband capacitors of 48 cap_mim_m3_1 units each, common centroid with a dummy ring, drawn |
-| gm | AC-coupled inverter Gm with split nfet and pfet gates, neutralised by MIM and dummy-nfet cross capacitors, with the quad-node bias resistors |
+| gm | AC-coupled inverter Gm with split nfet and pfet gates, neutralised by MIM and dummy-nfet cross capacitors, with the quad-node bias resistors, drawn |
 | testmux | twelve nfet force and sense gates from the pads to the quad and baseband nodes, drawn |
 | sequencer | SystemVerilog, one state per tester strobe, holds one phase on in test mode |
 
 The leaves are xschem schematics in `cells/`, drawn by hand with a size reason beside each device.
-`cells/lochain.spice` and `cells/ketnpathfilter.spice` connect them. The quad, the MIM array and the
-test mux are drawn by the scripts in `layout/` and every bench simulates their C-only extraction. The
+`cells/lochain.spice` and `cells/ketnpathfilter.spice` connect them. The quad, the MIM array, the
+test mux and the Gm are drawn by the scripts in `layout/` and every bench simulates their C-only
+extraction. The
 nets to the blocks that are not drawn keep estimated wire loads. The pulse-width code, 2 below 689 MHz
 and 3 above for every corner, is in `benches/lo_codes.spice`.
 
@@ -144,15 +145,26 @@ and 3 above for every corner, is in `benches/lo_codes.spice`.
 | quad | 13.0 x 37.7 | switch on-resistance 76 to 98 Ohm, worst ff_hot (at most 130) | 0.91 Ohm worst, computed by `layout/quad.py` |
 | mimarray | 544 x 557 | spread of the four C_BB 0.15 to 0.19%, worst ff_hot (at most 1); 90.8 pF each at tt | 2.66 Ohm to the worst unit, computed by `layout/mimarray.py` |
 | testmux | 21.3 x 4.8 | capacitance at the quad node 2.36 to 2.55 fF, worst ss_cold (at most 4) | |
+| gm | 51.0 x 148.2 | input capacitance per side at the LO -0.7 to 22.6 fF, worst ss_cold, 698 MHz (at most 25) | |
 
 ![quad](layout/quad.png) ![test mux](layout/testmux.png)
 
-![MIM array](layout/mimarray.png)
+![MIM array](layout/mimarray.png) ![Gm](layout/gm.png)
 
 Each block has its own configuration of kind analog (`signoff/quad.toml`, `signoff/mimarray.toml`,
-`signoff/testmux.toml`) with DRC, LVS, extraction and one row on the block alone. The figures in the
-table are from `signoff run` of each configuration on the tree of the CI run below, each ending in
-SIGNOFF PASS. Capacitance is
+`signoff/testmux.toml`, `signoff/gm.toml`) with DRC, LVS, extraction and one row on the block alone.
+The figures in the table are from `signoff run` of each configuration on the tree of the CI run
+below, each ending in SIGNOFF PASS, and the Gm's from `signoff run signoff/gm.toml` on branch
+gm-drawn (SIGNOFF PASS), which the CI run below did not include.
+
+The Gm's halves are mirrored about the axis, its nfets and pfets sit in ABBA rows with end
+dummies, and its bias resistors in two arrays with a dummy at each end. Its coupling capacitors are
+0.30 pF, and their bottom plates, 4.03 fF each by Magic's metal3 coefficients as
+`layout/gm.py` computes them, sit on the gate nodes. With the drawn Gm the quad node reads 43.0 to
+67.8 fF in the cquad bench (`signoff sim signoff/ketnpathfilter.toml cquad --corner tt,ss_cold,ff_hot
+--at flo=470e6,698e6 --samples 0` on branch gm-drawn), against 38.7 to 51.3 fF with the schematic Gm
+in the CI run below (notes "Gm coupling-capacitor plates at the quad node" and "Gm wiring at the
+quad node once drawn"). Capacitance is
 extracted, resistance is not, so each layout script computes the strap resistance of every
 switch-to-capacitor path from its own geometry and fails past its share of a 5 Ohm budget. Magic's
 extraction writes no nrd and nrs, so the extracted switches read about 14 Ohm below the schematic.
@@ -172,8 +184,8 @@ The sequencer's self-checking testbench and reset test are in `tb/` and run in I
 sky130hd and times the routed design at the slow and fast corners with a 5% derate.
 
 The planted faults are a test-mux sense gate wired to the force line (caught by row ron), the Gm's
-cross-coupled capacitors returned to the same-side output (caught by project row model_node_cap on
-the model bench), the sequencer's side taken from the wrong state bit (caught by row
+cross-coupled capacitors and dummy nfets returned to the same-side output in its schematic and
+layout alike (caught by project row model_node_cap on the model bench), the sequencer's side taken from the wrong state bit (caught by row
 sequencer_bench), and two baseband labels exchanged in the quad layout (caught by LVS).
 
 ## Use

@@ -97,3 +97,7 @@ tt,ss_cold,ff_hot --at flo=470e6,698e6 --samples 0 -j 3``), with the cross capac
    * - ff_hot, 698
      - 65.0 / 60.8
      - -71.2 / -81.8
+
+On the drawn Gm the stability bench reads 81.1, 74.1 and 86.7 deg at tt, ss_cold and ff_hot
+(``signoff sim signoff/ketnpathfilter.toml stability`` in the same run, ``--out build/gmdrawn``),
+and the startup bench at tt reads 87.8 ns (``--out build/startdrawn``).

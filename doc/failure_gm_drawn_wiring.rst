@@ -61,10 +61,33 @@ cancel makes the input conductance more negative by about 4 uS at ss_cold, 698 M
 negative conductance narrows the band where the width row binds. Cancelling to the old 52 fF would
 have put the conductance near -195 uS. With these sizes the node holds the 70 fF row at 67.8 fF.
 
-By the plan's pole formula (R_s 500 Ohm, Ron 100 Ohm at ss_cold and 117 Ohm at ff_hot), the drawn
-Gm's capacitance and conductance together narrow the band by about 0.3% at ss_cold, 698 MHz and by
-0.8% at ff_hot, 470 MHz against the schematic Gm of the CI run of cd6e38c, before C_BB is re-centred.
-The filter bench was not run on the drawn Gm.
+The model bench (``signoff sim signoff/ketnpathfilter.toml model --samples 0``) on the drawn Gm,
+and on a copy of commit 38641a8 with its schematic Gm, gives the change at the binding corners
+before C_BB is re-centred:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, MHz
+     - Width, MHz
+     - Rejection, dB
+   * - ss_cold, 470
+     - 1.4185 / 1.4004
+     - 6.91 / 6.99
+   * - ss_cold, 698
+     - 1.3330 / 1.3229
+     - 6.97 / 7.01
+   * - ff_hot, 470
+     - 1.8283 / 1.8106
+     - 5.34 / 5.38
+   * - ff_hot, 698
+     - 1.7865 / 1.7670
+     - 5.35 / 5.39
+
+The band narrows by 0.8 to 1.3% and the rejection rises by 0.04 to 0.08 dB. Moved onto the CI
+run's transistor figures, that is about 1.398 MHz at ss_cold, 698 MHz against the 1.4 MHz row and
+5.18 dB at ff_hot, 470 MHz, so C_BB wants re-centring about 1% lower. The filter bench was not run
+on the drawn Gm.
 
 Runs
 ----

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tones import MeasureError, gate_timing, read_columns
+from tones import MeasureError, gate_edges, gate_timing, read_columns
 
 MEASURED_PERIODS = 8
 
@@ -26,11 +26,15 @@ def chain_figures(columns, flo):
     swing = min(np.ptp(samples["ck"]), np.ptp(samples["ckb"])) / supply
 
     timing = gate_timing(samples, flo)
+    rises, falls = gate_edges(samples)
     return {
         "swing_pct": 100 * swing,
         "gap_min_ps": timing["gap_min_ps"],
         "gap_max_ps": timing["gap_max_ps"],
         "pulse_faults": timing["pulse_faults"],
+        "rise_ps": max(rises) * 1e12,
+        "fall_ps": max(falls) * 1e12,
+        "edge_ps": max(rises + falls) * 1e12,
     }
 
 

@@ -99,6 +99,30 @@ def crossings(time, values, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def gate_edges(samples):
+    """Each switch gate's mean 10 to 90% rise and fall time, in seconds, as two lists of four."""
+    time = samples["time"]
+    supply = float(np.mean(samples["vsup"]))
+    if supply <= 0:
+        raise MeasureError("no supply")
+    low, high = 0.1 * supply, 0.9 * supply
+    rises, falls = [], []
+    for k in range(4):
+        gate = samples[f"g{k}"]
+        rises.append(edge_time(crossings(time, gate, low, True), crossings(time, gate, high, True)))
+        falls.append(edge_time(crossings(time, gate, high, False), crossings(time, gate, low, False)))
+    return rises, falls
+
+
+def edge_time(starts, ends):
+    """Mean time from each end's latest start before it, over the edges that have both."""
+    index = np.searchsorted(starts, ends) - 1
+    kept = index >= 0
+    if not np.any(kept):
+        raise MeasureError("a switch gate never swings from 10 to 90% of the supply")
+    return float(np.mean(ends[kept] - starts[index[kept]]))
+
+
 def gate_timing(samples, flo):
     """Smallest and largest gap between adjacent switch gates at Vth, and the count of faulty pulses.
 

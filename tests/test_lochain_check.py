@@ -17,17 +17,23 @@ STEP = 1e-12
 VDD = 1.8
 
 
-def chain_run(gap=0.0, ck_swing=1.0, ckb_swing=1.0, periods=16, edge=40e-12):
-    """Four gate phases with a gap at Vth (half swing) between neighbours, and ck, ckb square waves."""
+def chain_run(gap=0.0, ck_swing=1.0, ckb_swing=1.0, periods=16, edge=40e-12, fall_edge=None, slow_gate=None):
+    """Four gate phases with a gap at Vth (half swing) between neighbours, and ck, ckb square waves.
+
+    Edges are linear ramps from 0 to VDD, so 10 to 90% takes 0.8 of a ramp. The gate slow_gate, if
+    given, rises in twice the ramp.
+    """
     time = np.arange(int(round(periods / FLO / STEP))) * STEP
     period = 1 / FLO
+    fall_edge = edge if fall_edge is None else fall_edge
     run = {"time": time, "vsup": np.full_like(time, VDD), "vthn": np.full_like(time, VDD / 2)}
     for k in range(4):
+        rise_edge = 2 * edge if k == slow_gate else edge
         start = k * period / 4 + gap / 2
         width = period / 4 - gap
-        local = np.mod(time - start + edge / 2, period)
-        rise = np.clip(local / edge, 0, 1)
-        fall = np.clip((width + edge - local) / edge, 0, 1)
+        local = np.mod(time - start + rise_edge / 2, period)
+        rise = np.clip(local / rise_edge, 0, 1)
+        fall = np.clip((width + rise_edge / 2 + fall_edge / 2 - local) / fall_edge, 0, 1)
         run[f"g{k}"] = VDD * np.minimum(rise, fall)
     clock = np.mod(time * 2 * FLO, 1) < 0.5
     run["ck"] = VDD * ck_swing * clock
@@ -53,6 +59,31 @@ def test_lower_swing_is_kept_both_ways():
     second = lochain_check.chain_figures(chain_run(ck_swing=0.9, ckb_swing=0.5), FLO)
     assert first["swing_pct"] == pytest.approx(50.0, abs=0.1)
     assert second["swing_pct"] == pytest.approx(50.0, abs=0.1)
+
+
+def test_edges_known_in_both_orders():
+    slow_rise = lochain_check.chain_figures(chain_run(edge=50e-12, fall_edge=30e-12), FLO)
+    slow_fall = lochain_check.chain_figures(chain_run(edge=30e-12, fall_edge=50e-12), FLO)
+    assert slow_rise["rise_ps"] == pytest.approx(40.0, abs=0.5)
+    assert slow_rise["fall_ps"] == pytest.approx(24.0, abs=0.5)
+    assert slow_fall["rise_ps"] == pytest.approx(24.0, abs=0.5)
+    assert slow_fall["fall_ps"] == pytest.approx(40.0, abs=0.5)
+    assert slow_rise["edge_ps"] == pytest.approx(40.0, abs=0.5)
+    assert slow_fall["edge_ps"] == pytest.approx(40.0, abs=0.5)
+
+
+@pytest.mark.parametrize("gate", [0, 3])
+def test_slowest_gate_is_kept(gate):
+    figures = lochain_check.chain_figures(chain_run(edge=30e-12, slow_gate=gate), FLO)
+    assert figures["rise_ps"] == pytest.approx(48.0, abs=0.5)
+    assert figures["fall_ps"] == pytest.approx(24.0, abs=0.5)
+
+
+def test_gate_short_of_full_swing_fails():
+    run = chain_run()
+    run["g1"] = 0.85 * run["g1"]
+    with pytest.raises(MeasureError):
+        lochain_check.chain_figures(run, FLO)
 
 
 def test_short_run_fails():

@@ -61,82 +61,82 @@ C {devices/lab_pin.sym} 380 -90 0 0 {name=l29 lab=xn}
 C {devices/lab_pin.sym} 340 -60 0 0 {name=l30 lab=g3}
 C {devices/lab_pin.sym} 380 -30 0 0 {name=l31 lab=bb1}
 C {devices/lab_pin.sym} 380 -60 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=MP1_0 L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=MP1_0 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l34 lab=p0}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l35 lab=d0}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 390 0 0 {name=MN1_0 L=0.15 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 390 0 0 {name=MN1_0 L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 360 0 0 {name=l37 lab=d0}
 C {devices/lab_pin.sym} -20 390 0 0 {name=l38 lab=p0}
 C {devices/lab_pin.sym} 20 420 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 20 390 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 550 0 0 {name=MP2_0 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 550 0 0 {name=MP2_0 L=0.15 W=48 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} -20 550 0 0 {name=l42 lab=d0}
 C {devices/lab_pin.sym} 20 580 0 0 {name=l43 lab=g0}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 690 0 0 {name=MN2_0 L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 690 0 0 {name=MN2_0 L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 660 0 0 {name=l45 lab=g0}
 C {devices/lab_pin.sym} -20 690 0 0 {name=l46 lab=d0}
 C {devices/lab_pin.sym} 20 720 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 250 0 0 {name=MP1_1 L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 250 0 0 {name=MP1_1 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 220 0 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 180 250 0 0 {name=l50 lab=p1}
 C {devices/lab_pin.sym} 220 280 0 0 {name=l51 lab=d1}
 C {devices/lab_pin.sym} 220 250 0 0 {name=l52 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 390 0 0 {name=MN1_1 L=0.15 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 390 0 0 {name=MN1_1 L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 360 0 0 {name=l53 lab=d1}
 C {devices/lab_pin.sym} 180 390 0 0 {name=l54 lab=p1}
 C {devices/lab_pin.sym} 220 420 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 220 390 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 550 0 0 {name=MP2_1 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 550 0 0 {name=MP2_1 L=0.15 W=48 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 520 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 180 550 0 0 {name=l58 lab=d1}
 C {devices/lab_pin.sym} 220 580 0 0 {name=l59 lab=g1}
 C {devices/lab_pin.sym} 220 550 0 0 {name=l60 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 690 0 0 {name=MN2_1 L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 690 0 0 {name=MN2_1 L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 660 0 0 {name=l61 lab=g1}
 C {devices/lab_pin.sym} 180 690 0 0 {name=l62 lab=d1}
 C {devices/lab_pin.sym} 220 720 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 220 690 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 250 0 0 {name=MP1_2 L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 250 0 0 {name=MP1_2 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 220 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 380 250 0 0 {name=l66 lab=p2}
 C {devices/lab_pin.sym} 420 280 0 0 {name=l67 lab=d2}
 C {devices/lab_pin.sym} 420 250 0 0 {name=l68 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 390 0 0 {name=MN1_2 L=0.15 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 390 0 0 {name=MN1_2 L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 360 0 0 {name=l69 lab=d2}
 C {devices/lab_pin.sym} 380 390 0 0 {name=l70 lab=p2}
 C {devices/lab_pin.sym} 420 420 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 420 390 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 550 0 0 {name=MP2_2 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 550 0 0 {name=MP2_2 L=0.15 W=48 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 520 0 0 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 380 550 0 0 {name=l74 lab=d2}
 C {devices/lab_pin.sym} 420 580 0 0 {name=l75 lab=g2}
 C {devices/lab_pin.sym} 420 550 0 0 {name=l76 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 690 0 0 {name=MN2_2 L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 690 0 0 {name=MN2_2 L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 660 0 0 {name=l77 lab=g2}
 C {devices/lab_pin.sym} 380 690 0 0 {name=l78 lab=d2}
 C {devices/lab_pin.sym} 420 720 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 420 690 0 0 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=MP1_3 L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=MP1_3 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l82 lab=p3}
 C {devices/lab_pin.sym} 620 280 0 0 {name=l83 lab=d3}
 C {devices/lab_pin.sym} 620 250 0 0 {name=l84 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 390 0 0 {name=MN1_3 L=0.15 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 390 0 0 {name=MN1_3 L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 360 0 0 {name=l85 lab=d3}
 C {devices/lab_pin.sym} 580 390 0 0 {name=l86 lab=p3}
 C {devices/lab_pin.sym} 620 420 0 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 620 390 0 0 {name=l88 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 550 0 0 {name=MP2_3 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 550 0 0 {name=MP2_3 L=0.15 W=48 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 520 0 0 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 580 550 0 0 {name=l90 lab=d3}
 C {devices/lab_pin.sym} 620 580 0 0 {name=l91 lab=g3}
 C {devices/lab_pin.sym} 620 550 0 0 {name=l92 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 690 0 0 {name=MN2_3 L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 690 0 0 {name=MN2_3 L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 660 0 0 {name=l93 lab=g3}
 C {devices/lab_pin.sym} 580 690 0 0 {name=l94 lab=d3}
 C {devices/lab_pin.sym} 620 720 0 0 {name=l95 lab=vss}

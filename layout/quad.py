@@ -49,14 +49,15 @@ HEAD_MET2 = (5155, 5435)
 TRACK_A = (5600, 6000)
 TRACK_B = (6300, 6700)
 
-# driver column, y upward: final stage n 8 p 16, vdd rail, first stage p 6 n 3
+# driver column, y upward: final stage n 12 p 48, vdd rail, first stage p 12 n 6
 PTAP_LOW = (6900, 7310)
-FINAL_N = (7610, 9610)    # W 8 in four 2 um fingers
-FINAL_P = (10310, 14310)  # W 16 in four 4 um fingers
-NTAP = (14610, 15020)
-FIRST_P = (15320, 18320)  # W 6 in two 3 um fingers
-FIRST_N = (19020, 20520)  # W 3 in two 1.5 um fingers
-PTAP_HIGH = (20820, 21230)
+FINAL_N = (7610, 10610)   # W 12 in four 3 um fingers
+FINAL_P = (11310, 23310)  # W 48 in four 12 um fingers
+FINAL_P_STRAP = 23660     # second gate contact row above the pfet
+NTAP = (24010, 24420)
+FIRST_P = (24720, 30720)  # W 12 in two 6 um fingers
+FIRST_N = (31420, 34420)  # W 6 in two 3 um fingers
+PTAP_HIGH = (34720, 35130)
 DRIVER_MARGIN = 100
 GK_BAR = (8380, 8700)
 INPUT_REACH = 800         # p pin stub beyond the driver edge, clear of the d line above the gate pad
@@ -161,8 +162,9 @@ def bar_via_rows(bar):
     return fit(bar[0] + 55, bar[1] - 55, 150, 170)
 
 
-def draw_inverter(pen, centre, n_band, p_band, fingers, gate_y):
-    """Vertical-finger inverter centred on x = centre; returns its column x list, left edge and width."""
+def draw_inverter(pen, centre, n_band, p_band, fingers, gate_y, strap_y=None):
+    """Vertical-finger inverter centred on x = centre; returns its column x list, left edge and width.
+    strap_y adds a second poly bar across the upper finger ends, left for the caller to contact."""
     width = (fingers + 1) * SD + fingers * GATE
     left = centre - width // 2
     columns = [left + SD // 2 + i * PITCH for i in range(fingers + 1)]
@@ -170,10 +172,14 @@ def draw_inverter(pen, centre, n_band, p_band, fingers, gate_y):
     high = max(n_band[1], p_band[1])
     for band in (n_band, p_band):
         pen.box("diff", left, band[0], left + width, band[1])
+    if strap_y is not None:
+        high = max(high, strap_y + 35)
     for finger in range(fingers):
         x = left + SD + finger * PITCH
         pen.box("poly", x, low - 130, x + GATE, high + 130)
-    pen.box("poly", left + SD, gate_y - 165, left + width - SD, gate_y + 165)
+    for y in (gate_y, strap_y):
+        if y is not None:
+            pen.box("poly", left + SD, y - 165, left + width - SD, y + 165)
     pen.gate_contact(centre, gate_y)
     return columns, left, width
 
@@ -182,7 +188,7 @@ def draw_driver(pen, centre, input_name, outward):
     """Final stage (n below, p above) then the first stage flipped over the shared vdd rail."""
     # final stage: sources S0 S2 S4 to the rails, drains D1 D3 joined in met1 across the gap
     gap = (FINAL_N[1] + FINAL_P[0]) // 2
-    columns, left, width = draw_inverter(pen, centre, FINAL_N, FINAL_P, 4, gap)
+    columns, left, width = draw_inverter(pen, centre, FINAL_N, FINAL_P, 4, gap, FINAL_P_STRAP)
     for index, x in enumerate(columns):
         n_mcons = fit(FINAL_N[0] + DRIVER_MARGIN, FINAL_N[1] - DRIVER_MARGIN, 170, 190)
         p_mcons = fit(FINAL_P[0] + DRIVER_MARGIN, FINAL_P[1] - DRIVER_MARGIN, 170, 190)
@@ -198,6 +204,13 @@ def draw_driver(pen, centre, input_name, outward):
     pen.box("psdm", left - 145, FINAL_P[0] - 125, left + width + 145, FINAL_P[1] + 125)
     pen.box("met2", columns[1] - 160, GK_BAR[0], columns[3] + 160, GK_BAR[1])
     pen.via1(centre, gap - 75)
+
+    # Contact the pfet fingers at their far end too, over the drain columns, and join the d line in met2.
+    # Extraction gives poly no resistance, and 12 um fed from one end is 3.9 kOhm at 48.2 Ohm/sq.
+    for x in (columns[1], columns[3]):
+        pen.gate_contact(x, FINAL_P_STRAP)
+        pen.via1(x, FINAL_P_STRAP - 75)
+    pen.box("met2", columns[1] - 140, FINAL_P_STRAP - 160, columns[3] + 140, FINAL_P_STRAP + 160)
 
     # first stage: sources to the vdd rail below and the vss rail above, drain up the d line
     gate = (FIRST_P[1] + FIRST_N[0]) // 2
@@ -384,11 +397,13 @@ def main():
             worst = max(worst, ohm)
             print(f"path {switch} to bb{block}: {ohm:.3f} Ohm")
     print(f"path worst: {worst:.3f} Ohm (limit {PATH_LIMIT})")
+    size = cell.dbbox()
+    print(f"size {size.width():.1f} x {size.height():.1f} um")
     if worst >= PATH_LIMIT:
         sys.exit(1)
     layout.write(args.gds)
     if args.png:
-        write_png(args.gds, args.png, 420, 1100)
+        write_png(args.gds, args.png, 300, 1400)
 
 
 if __name__ == "__main__":

@@ -7,8 +7,11 @@ E {}
 T {switches, quad node on the shared middle diffusion} -40 -260 0 0 0.3 0.3 {}
 T {W 10 nf 2: Ron 96 Ohm at tt, 100 at ss_cold, 117 at ff_hot (testmux bench). nf 2 puts the small middle junction on xp and xn} 460 -200 0 0 0.2 0.2 {}
 T {LO drivers, two inverters a phase} -40 240 0 0 0.3 0.3 {}
-T {final stage n 8 p 16: two switch gates and wire, 10-90 rise 42 ps and fall 31 ps at tt, 698 MHz (lochain bench)} 860 560 0 0 0.2 0.2 {}
-T {first stage n 3 p 6: a third of the final stage} 860 300 0 0 0.2 0.2 {}
+T {final stage n 12 p 48: two switch gates and wire, 10-90 rise 38.0 to 40.1 ps and fall 39.7 to 40.1 ps at ss_cold,
+36.9 and 35.5 ps at tt (lochain bench into build/lodrv, benches/gate_edges.py).
+n 16 trades rise for fall (note failure_quad_driver_edges)} 860 560 0 0 0.2 0.2 {}
+T {first stage n 6 p 12: a fifth of the final stage's gate. A larger one loads the phase gate
+(note failure_quad_driver_edges)} 860 300 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -200 0 0 {name=p1 lab=p0}
 C {devices/ipin.sym} -200 -160 0 0 {name=p2 lab=p1}
 C {devices/ipin.sym} -200 -120 0 0 {name=p3 lab=p2}

@@ -42,9 +42,11 @@ simulates the drawn quad.
 LO drivers
 ----------
 
-The final LO driver of each phase is an nfet of 8 um and a pfet of 16 um, after a first stage of
-3 um and 6 um. The plan's smaller drivers gave 10-90% edges near 67 ps at the switch gates at tt, in a filter
-experiment on the quad alone with ideal phases.
+The final LO driver of each phase is an nfet of 12 um and a pfet of 48 um, after a first stage of
+6 um and 12 um. The plan's smaller drivers gave 10-90% edges near 67 ps at the switch gates at tt, in a filter
+experiment on the quad alone with ideal phases. The drivers that followed, n 8 and p 16 after n 3 and
+p 6, gave a rise of 57.6 ps and a fall of 39.7 ps at ss_cold in the lochain bench. The present ones
+give 40.1 ps at most either way there (note "Quad driver edges at the budget once drawn").
 
 Load quad
 ---------

@@ -142,7 +142,7 @@ and 3 above for every corner, is in `benches/lo_codes.spice`.
 
 | Block | Size, um | Figure in its own configuration | Switch-to-capacitor path |
 |---|---|---|---|
-| quad | 13.0 x 37.7 | switch on-resistance 76 to 98 Ohm, worst ff_hot (at most 130) | 0.91 Ohm worst, computed by `layout/quad.py` |
+| quad | 13.0 x 65.5 | switch on-resistance 76 to 98 Ohm, worst ff_hot (at most 130) | 0.91 Ohm worst, computed by `layout/quad.py` |
 | mimarray | 544 x 557 | spread of the four C_BB 0.15 to 0.19%, worst ff_hot (at most 1); 90.8 pF each at tt | 2.66 Ohm to the worst unit, computed by `layout/mimarray.py` |
 | testmux | 21.3 x 4.8 | capacitance at the quad node 2.36 to 2.55 fF, worst ss_cold (at most 4) | |
 | gm | 51.0 x 148.2 | input capacitance per side at the LO -0.7 to 22.6 fF, worst ss_cold, 698 MHz (at most 25) | |
@@ -154,8 +154,18 @@ and 3 above for every corner, is in `benches/lo_codes.spice`.
 Each block has its own configuration of kind analog (`signoff/quad.toml`, `signoff/mimarray.toml`,
 `signoff/testmux.toml`, `signoff/gm.toml`) with DRC, LVS, extraction and one row on the block alone.
 The figures in the table are from `signoff run` of each configuration on the tree of the CI run
-below, each ending in SIGNOFF PASS, and the Gm's from `signoff run signoff/gm.toml` on branch
-gm-drawn (SIGNOFF PASS), which the CI run below did not include.
+below, each ending in SIGNOFF PASS, the Gm's from `signoff run signoff/gm.toml` on branch
+gm-drawn (SIGNOFF PASS), and the quad's from `signoff run signoff/quad.toml` on branch
+quad-drivers (SIGNOFF PASS), neither of which the CI run below included.
+
+The quad's final LO drivers are n 12, p 48 um after a first stage of n 6, p 12 um. Its switch
+gates rise in 38.0 to 40.1 ps and fall in 39.7 to 40.1 ps (10-90%) at ss_cold, 36.9 and 35.5 ps
+at most at tt and 35.7 and 33.8 ps at most at ff_hot, at both band edges (`signoff sim
+signoff/ketnpathfilter.toml lochain --corner tt,ss_cold,ff_hot --at flo=470e6,698e6 --at amp=0.4
+--samples 0 -j 2 --out build/lodrv`, read by `benches/gate_edges.py`). The old drivers gave 57.6
+and 39.7 ps at ss_cold. The extracted wiring at xp and xn stayed at 9.83 fF a side, and the cquad
+bench at the same corners and band edges moved by 0.03 fF at most, 43.05 to 67.75 fF (note "Quad
+driver edges at the budget once drawn").
 
 The Gm's halves are mirrored about the axis, its nfets and pfets sit in ABBA rows with end
 dummies, and its bias resistors in two arrays with a dummy at each end. Its coupling capacitors are

@@ -13,7 +13,7 @@ slower than with the old drivers at every corner.
 
 The runs were ``signoff sim signoff/ketnpathfilter.toml lochain --corner tt,ss_cold,ff_hot --at
 flo=470e6,698e6 --at amp=0.4 --samples 0 -j 2``, with ``--out build/lodrv0`` on the old drivers and
-``--out build/lodrv`` on the new, read by ``benches/gate_edges.py``.
+``--out build/lodrv`` on the new, with the 10 to 90% times that the lochain bench now prints.
 
 Cause
 -----

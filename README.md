@@ -162,7 +162,7 @@ The quad's final LO drivers are n 12, p 48 um after a first stage of n 6, p 12 u
 gates rise in 38.0 to 40.1 ps and fall in 39.7 to 40.1 ps (10-90%) at ss_cold, 36.9 and 35.5 ps
 at most at tt and 35.7 and 33.8 ps at most at ff_hot, at both band edges (`signoff sim
 signoff/ketnpathfilter.toml lochain --corner tt,ss_cold,ff_hot --at flo=470e6,698e6 --at amp=0.4
---samples 0 -j 2 --out build/lodrv`, read by `benches/gate_edges.py`). The old drivers gave 57.6
+--samples 0 -j 2 --out build/lodrv`). The old drivers gave 57.6
 and 39.7 ps at ss_cold. The extracted wiring at xp and xn stayed at 9.83 fF a side, and the cquad
 bench at the same corners and band edges moved by 0.03 fF at most, 43.05 to 67.75 fF (note "Quad
 driver edges at the budget once drawn").

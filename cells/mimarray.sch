@@ -11,15 +11,15 @@ C {devices/iopin.sym} -200 -40 0 0 {name=p2 lab=bb1}
 C {devices/iopin.sym} -200 0 0 0 {name=p3 lab=bb2}
 C {devices/iopin.sym} -200 40 0 0 {name=p4 lab=bb3}
 C {devices/iopin.sym} -200 100 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C0 model=cap_mim_m3_1 W=30 L=30 MF=48 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C0 model=cap_mim_m3_1 W=30 L=30 MF=56 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=bb0}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=48 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=56 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l3 lab=bb1}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l4 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=48 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=56 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -30 0 0 {name=l5 lab=bb2}
 C {devices/lab_pin.sym} 240 30 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=48 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=56 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -30 0 0 {name=l7 lab=bb3}
 C {devices/lab_pin.sym} 360 30 0 0 {name=l8 lab=vss}

@@ -17,10 +17,10 @@ T {0.42: static} 760 -105 0 0 0.2 0.2 {}
 T {0.42: static} 760 35 0 0 0.2 0.2 {}
 T {0.42: static} 760 175 0 0 0.2 0.2 {}
 T {output NAND2 into the quad's LO driver} 1360 -300 0 0 0.3 0.3 {}
-T {p 1.82: fast pulse start, trimmed for the code 3 gap} 1460 -245 0 0 0.2 0.2 {}
-T {p 1.82: as above} 1460 -105 0 0 0.2 0.2 {}
-T {n 1.2: slow on purpose, balances the slow gate rise in the quad} 1460 35 0 0 0.2 0.2 {}
-T {n 1.2: as above} 1460 175 0 0 0.2 0.2 {}
+T {p 2.73: drives the quad's first stage of 18 um} 1460 -245 0 0 0.2 0.2 {}
+T {p 2.73: as above} 1460 -105 0 0 0.2 0.2 {}
+T {n 1.8: its gates load the NAND3, whose 0.6 um pfet then ends the pulse later at ss_cold} 1460 35 0 0 0.2 0.2 {}
+T {n 1.8: as above} 1460 175 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -200 0 0 {name=p1 lab=ckdn}
 C {devices/ipin.sym} -400 -160 0 0 {name=p2 lab=ckr}
 C {devices/ipin.sym} -400 -120 0 0 {name=p3 lab=div}
@@ -79,22 +79,22 @@ C {devices/lab_pin.sym} 720 190 0 0 {name=l37 lab=nh}
 C {devices/lab_pin.sym} 680 220 0 0 {name=l38 lab=tm}
 C {devices/lab_pin.sym} 720 250 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 720 220 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MPP0 L=0.15 W=1.82 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MPP0 L=0.15 W=2.73 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -230 0 0 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l42 lab=u}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l43 lab=p}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -60 0 0 {name=MPP1 L=0.15 W=1.82 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -60 0 0 {name=MPP1 L=0.15 W=2.73 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -90 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 1380 -60 0 0 {name=l46 lab=hb}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l47 lab=p}
 C {devices/lab_pin.sym} 1420 -60 0 0 {name=l48 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 80 0 0 {name=MNP0 L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 80 0 0 {name=MNP0 L=0.15 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 50 0 0 {name=l49 lab=p}
 C {devices/lab_pin.sym} 1380 80 0 0 {name=l50 lab=u}
 C {devices/lab_pin.sym} 1420 110 0 0 {name=l51 lab=np}
 C {devices/lab_pin.sym} 1420 80 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 220 0 0 {name=MNP1 L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 220 0 0 {name=MNP1 L=0.15 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 190 0 0 {name=l53 lab=np}
 C {devices/lab_pin.sym} 1380 220 0 0 {name=l54 lab=hb}
 C {devices/lab_pin.sym} 1420 250 0 0 {name=l55 lab=vss}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {baseband capacitors, one a path} -40 -200 0 0 0.3 0.3 {}
-T {48 units of 30 x 30 um, 87.3 pF on the schematic and 90.8 pF extracted at tt: the ss_cold width and the ff_hot rejection both met, 1.42 MHz and 5.32 dB at 698 MHz} -40 -160 0 0 0.2 0.2 {}
+T {56 units of 30 x 30 um, 104.2 pF extracted at tt: width 1.527 MHz at ss_cold and rejection 5.23 dB at ff_hot, the worst of both band edges with code 2 (CI run of 84ec99a)} -40 -160 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -80 0 0 {name=p1 lab=bb0}
 C {devices/iopin.sym} -200 -40 0 0 {name=p2 lab=bb1}
 C {devices/iopin.sym} -200 0 0 0 {name=p3 lab=bb2}

@@ -242,3 +242,28 @@ and the signed figures from the CI run named in the README.
        both in Icarus. The planted fault takes the side from state bit 1: the testbench reported
        2252 failures in a run on a patched copy, and the CI run of cd6e38c caught it
      - rows sequencer_bench and sequencer_reset; fault sequencer_side_bit
+   * - 19
+     - The kit's MIM model has no plate-to-substrate capacitance. Each side's two 1 pF coupling
+       capacitors put about 10 fF each on a Gm gate node, which the quad node sees almost whole,
+       so the drawn Gm would read about 71 fF at ss_cold against the 70 fF row.
+     - blocks the quad-node row and the rejection row
+     - The plates were first carried as estimated loads on the schematic (58.7 to 71.0 fF on the
+       cquad bench). C_C was then cut to 0.30 pF, whose plate is 4.0 fF, and the cross capacitors
+       grown to W 2.25 and 1.95 um to cancel part of the drawn wiring (notes "Gm coupling-capacitor
+       plates at the quad node" and "Gm wiring at the quad node once drawn"). The Gm is drawn by
+       ``layout/gm.py`` and every bench simulates its C-only extraction, and C_BB was re-centred
+       after the drawn Gm and the new LO drivers (note "Selectivity margin from the switch on-time
+       at ss_cold")
+     - project rows quad_node_cap and model_node_cap with the drawn Gm; rows rejection and width;
+       the Gm's own configuration (row input_cap)
+   * - 20
+     - The work beyond the specification adds runs and faster gate edges, which raise the filter
+       bench's timepoints, and could push CI past 40 minutes.
+     - blocks the CI limit
+     - No trimmed-code or wake-up rows are in CI yet, and the crossings stay outside CI. The filter
+       bench's timepoints per microsecond were measured after the drivers changed: 41,200 to 44,700
+       in the CI run of 84ec99a against 41,900 to 42,300 before, so the faster edges cost little.
+       The fix is not enough: that CI run took 107 minutes and 719 CPU minutes on a machine that ran
+       the earlier tree at about half its earlier speed, and the drawn Gm made each filter run about
+       a third dearer. The CI limit is not met (README, section "Results")
+     - .ci/run time and the README's CPU table

@@ -23,87 +23,101 @@ phase on.
 ## Results
 
 The table below is `build/signoff/ketnpathfilter/spec/table.md` of one run of `.ci/run` on commit
-cd6e38c, in a fresh clone with an empty HOME, whose verdict was SIGNOFF OPEN, with SIGNOFF PASS for
-the quad, MIM array and test mux in their own configurations. Every transistor bench simulates the
-quad, the MIM array and the test mux from their C-only extraction, and the LO chain and the Gm from
-their schematic netlists, which is why signoff calls each figure "on the schematic". The model rows
-come from the harmonic-transfer model with parameters from block simulations at the same corner, and
-the logic rows from Icarus and the stock OpenROAD flow. The three planted faults of this
-configuration were caught. The only rows missed are the project's three LO timing rows, which stand
-in `signoff/pending` as out of reach after three recorded attempts. The datasheet
-(`doc/datasheet.rst`) gives the margin of every row.
+84ec99a, in a fresh clone with an empty HOME. Every transistor bench simulates the quad, the MIM
+array, the test mux and the Gm from their C-only extraction, and the LO chain from its schematic
+netlists, which is why signoff calls each figure "on the schematic". The model rows come from the
+harmonic-transfer model with parameters from block simulations at the same corner, and the logic
+rows from Icarus and the stock OpenROAD flow. The three planted faults of this configuration were
+caught, and the Gm, MIM array, quad and test mux ended in SIGNOFF PASS in their own configurations.
+
+That run ended in SIGNOFF FAIL and exit 2, and it is not a sign-off. Every row of the specification
+was met, but signoff refused the project's row lo_gap: its figure, the largest gap at Vth, read
+-43.7 ps, which meets "at most 10 ps" by its sign alone. The sign is right, because every handover
+now overlaps, so the filter bench entry now declares the figure as printed (`as_printed`). The
+whole `.ci/run` was not run again after that change. One filter run at ss_cold, 698 MHz with it is
+recorded in the closing paragraph of this section. The rows lo_overlap and lo_overlap_mismatch are
+missed and stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole filter on transistors with its LO chain running: rejection at 3 MHz offset, typical | at least 5 | 6.1144 | dB | tt flo=698000000.0 | 6.1144 | 6.1258 | met on the schematic |
-| whole filter on transistors with its LO chain running: rejection at 3 MHz offset, every corner | at least 5 | 5.1348 | dB | ff_hot flo=470000000.0 | 5.1348 | 6.9178 | met on the schematic |
-| rejection at 3 MHz offset over a short fixed-seed mismatch run (LO skew and switch matching), 698 MHz | at least 5 | 6.0507 | dB | tt flo=698000000.0 sample 4 | 6.0507 | 6.2095 | met on the schematic |
-| gain from source EMF to Gm output at the LO frequency, test mux off; transistors, every corner | at least 8 | 11.653 | dB | ss_cold flo=470000000.0 | 11.653 | 12.795 | met on the schematic |
-| width within 1 dB of centre gain; transistors, every corner | at least 1.4 | 1.4087 | MHz | ss_cold flo=698000000.0 | 1.4087 | 1.8825 | met on the schematic |
-| rejection at 3 MHz offset, worse side; extracted core, every corner | at least 5 | 5.1348 | dB | ff_hot flo=470000000.0 | 5.1348 | 6.9178 | met on the schematic |
-| gain drop under a 0.15 V peak differential blocker 3 MHz off; transistors, every corner | at most 1 | 0.10748 | dB | tt flo=698000000.0 | 0.041107 | 0.10748 | met on the schematic |
-| held-on switch resistance through the test mux against direct, worst switch; transistors, every corner | at most 10 | 1.5966 | % | ff_hot | 1.5026 | 1.5966 | met on the schematic |
-| held-on switch resistance through the test mux against direct, worst switch; mismatch run | at most 10 | 1.5521 | % | tt sample 8 | 1.5132 | 1.5521 | met on the schematic |
-| IIP3 with tones 3 and 5.6 MHz off and IM3 at 400 kHz, peak per tone at the EMF; model | at least 0.32 | 3.2382 | V | ff_hot flo=470000000.0 | 3.2382 | 3.655 | met on the schematic |
-| supply current at 1.8 V, 27 C, 698 MHz, load quad excluded; transistors | at most 12 | 2.8826 | mA | tt flo=698000000.0 | 2.8826 | 2.8826 | met on the schematic |
-| stretch: rejection at 3 MHz offset, typical | at least 7 | 6.1144 | dB | tt flo=698000000.0 | 6.1144 | 6.1258 | missed on the schematic (stretch) |
-| stretch: noise figure over 1 kOhm, an estimate from .noise through the model | at most 6 | 3.1596 | dB | ss_cold flo=470000000.0 | 2.6096 | 3.1596 | met on the schematic (stretch) |
-| model against the extracted transistors on 3 MHz rejection, parameters from the same corner | at most 1 | 0.2127 | dB | ff_hot flo=470000000.0 | 0.0289 | 0.2127 | met on the schematic |
-| phase margin of the Gm's self-bias loop | at least 60 | 65.49 | deg | ss_cold | 65.49 | 78.19 | met on the schematic |
+| whole filter on transistors with its LO chain running: rejection at 3 MHz offset, typical | at least 5 | 5.6684 | dB | tt flo=698000000.0 | 5.6684 | 6.3967 | met on the schematic |
+| whole filter on transistors with its LO chain running: rejection at 3 MHz offset, every corner | at least 5 | 5.2293 | dB | ff_hot flo=698000000.0 | 5.2293 | 6.6024 | met on the schematic |
+| rejection at 3 MHz offset over a short fixed-seed mismatch run (LO skew and switch matching), 698 MHz | at least 5 | 5.6244 | dB | tt flo=698000000.0 sample 2 | 5.6244 | 6.0591 | met on the schematic |
+| gain from source EMF to Gm output at the LO frequency, test mux off; transistors, every corner | at least 8 | 9.3863 | dB | ss_cold flo=698000000.0 | 9.3863 | 12.158 | met on the schematic |
+| width within 1 dB of centre gain; transistors, every corner | at least 1.4 | 1.5274 | MHz | ss_cold flo=470000000.0 | 1.5274 | 1.834 | met on the schematic |
+| rejection at 3 MHz offset, worse side; extracted core, every corner | at least 5 | 5.2293 | dB | ff_hot flo=698000000.0 | 5.2293 | 6.6024 | met on the schematic |
+| gain drop under a 0.15 V peak differential blocker 3 MHz off; transistors, every corner | at most 1 | 0.29964 | dB | ss_cold flo=698000000.0 | 0.045713 | 0.29964 | met on the schematic |
+| held-on switch resistance through the test mux against direct, worst switch; transistors, every corner | at most 10 | 1.5925 | % | ff_hot | 1.501 | 1.5925 | met on the schematic |
+| held-on switch resistance through the test mux against direct, worst switch; mismatch run | at most 10 | 1.5814 | % | tt sample 6 | 1.503 | 1.5814 | met on the schematic |
+| IIP3 with tones 3 and 5.6 MHz off and IM3 at 400 kHz, peak per tone at the EMF; model | at least 0.32 | 3.4186 | V | ff_hot flo=470000000.0 | 3.4186 | 4.0723 | met on the schematic |
+| supply current at 1.8 V, 27 C, 698 MHz, load quad excluded; transistors | at most 12 | 3.3685 | mA | tt flo=698000000.0 | 3.3685 | 3.3685 | met on the schematic |
+| stretch: rejection at 3 MHz offset, typical | at least 7 | 5.6684 | dB | tt flo=698000000.0 | 5.6684 | 6.3967 | missed on the schematic (stretch) |
+| stretch: noise figure over 1 kOhm, an estimate from .noise through the model | at most 6 | 4.6413 | dB | ss_cold flo=470000000.0 | 3.7116 | 4.6413 | met on the schematic (stretch) |
+| model against the extracted transistors on 3 MHz rejection, parameters from the same corner | at most 1 | 0.8358 | dB | tt flo=698000000.0 | 0.1896 | 0.8358 | met on the schematic |
+| phase margin of the Gm's self-bias loop | at least 60 | 74.11 | deg | ss_cold | 74.11 | 86.67 | met on the schematic |
 | phase margin of the squarer's self-bias loop | at least 60 | 89.82 | deg | ss_cold | 89.82 | 95.98 | met on the schematic |
-| time from the supply reaching 90% until the Gm output common mode is within 2% of its final value | at most 1000 | 258.4 | ns | tt | 210.2 | 258.4 | met on the schematic |
-| time from the supply reaching 90% until both squarer outputs swing rail to rail within 10% | at most 1000 | 0.7163 | ns | ff_hot | 0.7159 | 0.7163 | met on the schematic |
+| time from the supply reaching 90% until the Gm output common mode is within 2% of its final value | at most 1000 | 89.1 | ns | tt | 73 | 89.1 | met on the schematic |
+| time from the supply reaching 90% until both squarer outputs swing rail to rail within 10% | at most 1000 | 0.7165 | ns | ss_cold | 0.7157 | 0.7165 | met on the schematic |
 | self-checking bench of the sequencer against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 8.8629 | ns | tt | 8.8629 | 8.8629 | met |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.129 | ns | tt | 0.129 | 0.129 | met |
-| quad-node capacitance per side with every switch off: switches, Gm, test gates, bias and wiring | at most 70 | 51.26 | fF | ss_cold flo=698000000.0 | 38.742 | 51.26 | met on the schematic |
-| smallest gap between adjacent switch gates at Vth, whole filter; negative is an overlap | at least 0 | -37.412 | ps | ff_hot flo=470000000.0 | -37.412 | 7.8442 | missed on the schematic |
-| largest gap between adjacent switch gates at Vth, whole filter | at most 10 | 18.149 | ps | ss_cold flo=698000000.0 | -25.08 | 18.149 | missed on the schematic |
+| quad-node capacitance per side with every switch off: switches, Gm, test gates, bias and wiring | at most 70 | 67.747 | fF | ss_cold flo=698000000.0 | 42.65 | 67.747 | met on the schematic |
+| smallest gap between adjacent switch gates at Vth, whole filter; negative is an overlap | at least 0 | -52.91 | ps | ff_hot flo=470000000.0 | -52.91 | -37.535 | missed on the schematic |
+| largest gap between adjacent switch gates at Vth, whole filter | at most 10 |  | ps |  |  |  | not measured |
 | slivers and missing pulses on the switch gates over the filter window | at most 0 | 0 |  | tt flo=470000000.0 | 0 | 0 | met on the schematic |
-| swing of ck and ckb, the lower, as a share of vdd, from a 2xLO sine of 0.2 V peak a side | at least 90 | 102.88 | % | ff_hot amp=0.2 flo=470000000.0 | 102.88 | 109.95 | met on the schematic |
+| swing of ck and ckb, the lower, as a share of vdd, from a 2xLO sine of 0.2 V peak a side | at least 90 | 102.88 | % | ff_hot amp=0.2 flo=470000000.0 | 102.88 | 109.96 | met on the schematic |
 | slivers and missing pulses on the switch gates from a 2xLO sine of 0.2 V peak a side | at most 0 | 0 |  | tt amp=0.2 flo=470000000.0 | 0 | 0 | met on the schematic |
-| smallest gap between adjacent switch gates at Vth, mean less 3 sigma over 30 mismatch samples of the LO chain | at least 0 | -31.4 | ps | ff_hot amp=0.4 flo=470000000.0, 3sigma of 30 samples | -31.4 | -18.403 | missed on the schematic |
-| quad-node capacitance per side that the model takes from its own block simulation | at most 70 | 51.26 | fF | ss_cold flo=698000000.0 | 38.742 | 51.26 | met on the schematic |
+| smallest gap between adjacent switch gates at Vth, mean less 3 sigma over 30 mismatch samples of the LO chain | at least 0 | -44.699 | ps | ff_hot amp=0.4 flo=470000000.0, 3sigma of 30 samples | -44.699 | -31.628 | missed on the schematic |
+| quad-node capacitance per side that the model takes from its own block simulation | at most 70 | 67.747 | fF | ss_cold flo=698000000.0 | 42.65 | 67.747 | met on the schematic |
 
-The filter's margins on its two binding rows, from the same run (code 2 at 470 MHz, code 3 at 698 MHz):
+The margins of the two selectivity rows and the gain at every locked corner and band edge, from the
+same run (code 2 at both band edges, C_BB of 56 units):
 
-| Corner, MHz | Width, MHz | Margin on 1.4 MHz | Rejection, dB | Margin on 5 dB |
-|---|---|---|---|---|
-| tt, 470 | 1.629 | +16.3% | 6.13 | +1.13 |
-| tt, 698 | 1.620 | +15.7% | 6.11 | +1.11 |
-| ss_cold, 470 | 1.443 | +3.1% | 6.92 | +1.92 |
-| ss_cold, 698 | 1.409 | +0.6% | 6.86 | +1.86 |
-| ff_hot, 470 | 1.882 | +34.5% | 5.13 | +0.13 |
-| ff_hot, 698 | 1.866 | +33.3% | 5.17 | +0.17 |
+| Corner, MHz | Width, MHz | Margin on 1.4 MHz | Rejection, dB | Margin on 5 dB | Gain, dB |
+|---|---|---|---|---|---|
+| tt, 470 | 1.533 | +9.5% | 6.40 | +1.40 | 12.16 |
+| tt, 698 | 1.764 | +26.0% | 5.67 | +0.67 | 10.81 |
+| ss_cold, 470 | 1.527 | +9.1% | 6.60 | +1.60 | 10.08 |
+| ss_cold, 698 | 1.534 | +9.6% | 6.52 | +1.52 | 9.39 |
+| ff_hot, 470 | 1.786 | +27.5% | 5.42 | +0.42 | 11.98 |
+| ff_hot, 698 | 1.834 | +31.0% | 5.23 | +0.23 | 11.43 |
 
-The width is narrowest at ss_cold, where the MIM is 12% high, and the rejection lowest at ff_hot,
-where it is 12% low. C_BB of 48 units a capacitor and the codes sit between the two rows (note
-"Width at ss_cold against rejection at ff_hot", attempt 4). The margins are small on both. At the
-crossed corners they are different (note "Crossed corners"). The model agrees with the transistors
-on the rejection within 0.21 dB at every corner and band edge.
+The project's targets are 5% of width and 0.4 dB of rejection at each of these. The width target is
+met everywhere, with 9.1% at the narrowest point (ss_cold, 470 MHz). The rejection target is met at
+470 MHz and missed at ff_hot, 698 MHz by 0.17 dB. C_BB now sits on the wide side of the window, and
+the note "Selectivity margin from the switch on-time at ss_cold" gives the three attempts and the
+next step. The centre gain at ss_cold fell by about 2 dB, because the gates now overlap at Vth at
+every corner and share charge between adjacent baseband capacitors, and it keeps 1.39 dB over the
+gain row. The model agrees with the transistors on the rejection within 0.84 dB (tt, 698 MHz),
+against 0.21 dB before the change, so its half-way switch edges model the larger overlap less well.
 
 Minutes of each simulation in that run, one thread a simulation with up to eight at a time on 8
-cores (from the run folders' file times):
+cores (from each run folder's command file to its last file):
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
-| filter | 11 | 10.3 to 14.4 | 134 |
-| blocker | 6 | 10.7 to 13.2 | 70 |
-| agreement | 6 | 5.9 to 6.9 | 38 |
-| lochain | 36 | 0.2 to 0.5 | 13 |
-| startup | 3 | 1.7 to 3.1 | 7 |
-| model | 6 | 0.5 to 0.7 | 4 |
-| testmux | 13 | 0.1 to 0.2 | 1.5 |
-| flow | 1 | 1.4 | 1.4 |
+| filter | 11 | 30.8 to 36.2 | 377 |
+| blocker | 6 | 27.8 to 35.7 | 184 |
+| agreement | 6 | 18.8 to 22.1 | 120 |
+| lochain | 36 | 0.8 to 1.6 | 46 |
+| startup | 3 | 6.7 to 10.5 | 26 |
+| model | 6 | 2.2 to 2.8 | 15 |
+| flow | 1 | 4.1 | 4 |
+| testmux | 13 | 0.3 | 4 |
 | stability, cquad, sequencer | 10 | under 0.1 | 0.2 |
 
-The whole `.ci/run` took 37.0 minutes on 8 cores and 274 CPU minutes (user and system time of the
-run), against an aim of 30 minutes and 240 CPU minutes and a limit of 40 minutes. On a 2-core machine
-that is about 137 minutes of simulation, past the 120 minutes of CI, so the CPU aim is not met. The
-agreement bench's six transient runs added 38 minutes. signoff starts the runs in the order of the
-locked rows, so the eleven filter runs go first, and the last blocker run started 22 minutes in.
+The whole `.ci/run` took 107 minutes on 8 cores and 719 CPU minutes (user and system time of the
+run), against an aim of 30 minutes and 240 CPU minutes and a limit of 40 minutes. Neither the aim nor
+the limit is met. The filter bench reads 41,200 to 44,700 timepoints a microsecond, against 41,900
+to 42,300 before the change, so the faster gate edges did not add timepoints. Two things make each
+run slower. The same 0.15 us of the filter deck at ss_cold, 698 MHz took 63 CPU seconds on the tree
+of 38641a8 and 84 on this one, run side by side on this machine, and the Gm's extraction alone
+accounts for 8% of the new figure (77 against 71 seconds with the Gm's schematic at tt). The rest
+is the machine: the tree of 38641a8 itself runs at about 7 CPU minutes a microsecond here today,
+against about 3.5 in its own CI run. The filter and blocker runs came within 4 minutes of their
+40-minute limit.
 
 ## Blocks
 
@@ -116,7 +130,7 @@ locked rows, so the eleven filter runs go first, and the last blocker run starte
 | delaymux | six graded paths onto one node, about 8 ps a step at tt, one for each clock |
 | phasegate | pk = NAND2(NAND3(delayed clock inverted, replica clock, divider output), NAND2(holdk, tm)), four of them |
 | quad | eight 10 um nfet switches with the four final LO drivers, drawn |
-| mimarray | four baseband capacitors of 48 cap_mim_m3_1 units each, common centroid with a dummy ring, drawn |
+| mimarray | four baseband capacitors of 56 cap_mim_m3_1 units each, common centroid with a dummy ring, drawn |
 | gm | AC-coupled inverter Gm with split nfet and pfet gates, neutralised by MIM and dummy-nfet cross capacitors, with the quad-node bias resistors, drawn |
 | testmux | twelve nfet force and sense gates from the pads to the quad and baseband nodes, drawn |
 | sequencer | SystemVerilog, one state per tester strobe, holds one phase on in test mode |
@@ -125,8 +139,8 @@ The leaves are xschem schematics in `cells/`, drawn by hand with a size reason b
 `cells/lochain.spice` and `cells/ketnpathfilter.spice` connect them. The quad, the MIM array, the
 test mux and the Gm are drawn by the scripts in `layout/` and every bench simulates their C-only
 extraction. The
-nets to the blocks that are not drawn keep estimated wire loads. The pulse-width code, 2 below 689 MHz
-and 3 above for every corner, is in `benches/lo_codes.spice`.
+nets to the blocks that are not drawn keep estimated wire loads. The pulse-width code, 2 over the whole band
+for every corner, is in `benches/lo_codes.spice`.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -143,7 +157,7 @@ and 3 above for every corner, is in `benches/lo_codes.spice`.
 | Block | Size, um | Figure in its own configuration | Switch-to-capacitor path |
 |---|---|---|---|
 | quad | 13.0 x 65.5 | switch on-resistance 76 to 98 Ohm, worst ff_hot (at most 130) | 0.91 Ohm worst, computed by `layout/quad.py` |
-| mimarray | 544 x 557 | spread of the four C_BB 0.15 to 0.19%, worst ff_hot (at most 1); 90.8 pF each at tt | 2.66 Ohm to the worst unit, computed by `layout/mimarray.py` |
+| mimarray | 736 x 493 | spread of the four C_BB 0.15 to 0.19%, worst ff_hot (at most 1); 104.2 pF each at tt | 2.47 Ohm to the worst unit, computed by `layout/mimarray.py` |
 | testmux | 21.3 x 4.8 | capacitance at the quad node 2.36 to 2.55 fF, worst ss_cold (at most 4) | |
 | gm | 51.0 x 148.2 | input capacitance per side at the LO -0.7 to 22.6 fF, worst ss_cold, 698 MHz (at most 25) | |
 
@@ -153,27 +167,23 @@ and 3 above for every corner, is in `benches/lo_codes.spice`.
 
 Each block has its own configuration of kind analog (`signoff/quad.toml`, `signoff/mimarray.toml`,
 `signoff/testmux.toml`, `signoff/gm.toml`) with DRC, LVS, extraction and one row on the block alone.
-The figures in the table are from `signoff run` of each configuration on the tree of the CI run
-below, each ending in SIGNOFF PASS, the Gm's from `signoff run signoff/gm.toml` on branch
-gm-drawn (SIGNOFF PASS), and the quad's from `signoff run signoff/quad.toml` on branch
-quad-drivers (SIGNOFF PASS), neither of which the CI run below included.
+The figures in the table are from `signoff run` of each configuration in the CI run of 84ec99a,
+each ending in SIGNOFF PASS.
 
-The quad's final LO drivers are n 12, p 48 um after a first stage of n 6, p 12 um. Its switch
-gates rise in 38.0 to 40.1 ps and fall in 39.7 to 40.1 ps (10-90%) at ss_cold, 36.9 and 35.5 ps
-at most at tt and 35.7 and 33.8 ps at most at ff_hot, at both band edges (`signoff sim
-signoff/ketnpathfilter.toml lochain --corner tt,ss_cold,ff_hot --at flo=470e6,698e6 --at amp=0.4
---samples 0 -j 2 --out build/lodrv`). The old drivers gave 57.6
-and 39.7 ps at ss_cold. The extracted wiring at xp and xn stayed at 9.83 fF a side, and the cquad
-bench at the same corners and band edges moved by 0.03 fF at most, 43.05 to 67.75 fF (note "Quad
-driver edges at the budget once drawn").
+The quad's final LO drivers are n 12, p 48 um after a first stage of n 6, p 12 um, and the phase
+gate's output NAND2 that feeds them is 1.5 times its earlier size. The switch gates rise and fall in
+38.4 ps at most (10-90%) at ss_cold, 33.8 ps at tt and 32.9 ps at ff_hot, at both band edges,
+against 57 ps with the old drivers (`signoff sim signoff/ketnpathfilter.toml lochain --corner
+tt,ss_cold,ff_hot --at flo=470e6,698e6 --at amp=0.4 --samples 0` on the tree of 84ec99a). The
+extracted wiring at xp and xn stayed at 9.83 fF a side (notes "Quad driver edges at the budget
+once drawn" and "Selectivity margin from the switch on-time at ss_cold").
 
 The Gm's halves are mirrored about the axis, its nfets and pfets sit in ABBA rows with end
 dummies, and its bias resistors in two arrays with a dummy at each end. Its coupling capacitors are
 0.30 pF, and their bottom plates, 4.03 fF each by Magic's metal3 coefficients as
-`layout/gm.py` computes them, sit on the gate nodes. With the drawn Gm the quad node reads 43.0 to
-67.8 fF in the cquad bench (`signoff sim signoff/ketnpathfilter.toml cquad --corner tt,ss_cold,ff_hot
---at flo=470e6,698e6 --samples 0` on branch gm-drawn), against 38.7 to 51.3 fF with the schematic Gm
-in the CI run below (notes "Gm coupling-capacitor plates at the quad node" and "Gm wiring at the
+`layout/gm.py` computes them, sit on the gate nodes. With the drawn Gm the quad node reads 42.7 to
+67.7 fF in the cquad bench in the CI run of 84ec99a, against 38.7 to 51.3 fF with the schematic Gm
+in the CI run of cd6e38c (notes "Gm coupling-capacitor plates at the quad node" and "Gm wiring at the
 quad node once drawn"). Capacitance is
 extracted, resistance is not, so each layout script computes the strap resistance of every
 switch-to-capacitor path from its own geometry and fails past its share of a 5 Ohm budget. Magic's

@@ -125,8 +125,17 @@ Filter at the two named crossings
 ---------------------------------
 
 Slow and hot at 1.62 V with the MIM high is where the width is narrowest by the review's count, and
-fast and cold at 1.98 V with the MIM low is where the rejection is lowest. One filter run each, on
-the extracted core with code 3:
+fast and cold at 1.98 V with the MIM low is where the rejection is lowest.
+
+With the earlier drivers and phase gate, C_BB of 48 units and code 3, one run each on the extracted
+core read 1.411 MHz at ss_hot_low, 470 MHz and 5.52 dB at ff_cold_high, 698 MHz. Those runs predate
+the settling fix of the filter bench and code 2 at 470 MHz. A later run of 38641a8 read 1.360 MHz
+at ss_hot_low, 698 MHz, under the 1.4 MHz row.
+
+The design of 84ec99a (stronger drivers and phase gate, code 2 at both band edges, C_BB of 56
+units, the Gm drawn) was run at both crossings and both band edges with ``signoff sim`` of a scratch
+configuration that includes ``benches/crossings.toml`` and sets patience = 4, with
+``--corner ss_hot_low,ff_cold_high --at flo=470e6,698e6 --samples 0``:
 
 .. list-table::
    :header-rows: 1
@@ -135,21 +144,19 @@ the extracted core with code 3:
      - Gain, dB
      - Width, MHz (at least 1.4)
      - Rejection, dB (at least 5)
+     - Gap at Vth, ps
    * - ss_hot_low, 470
-     - 11.54
-     - 1.411
-     - 6.76
-   * - ff_cold_high, 698
-     - 13.48
-     - 1.810
-     - 5.52
+     - 10.27
+     - 1.450
+     - 6.58
+     - -56.6 to -46.3
+   * - ss_hot_low, 698
+     - 9.47
+     - 1.489
+     - 6.37
+     - -48.8 to -39.4
+CROSS_ROWS
 
-Both rows hold at both named crossings, with 0.8% of width and 0.52 dB of rejection to spare. The
-ss_hot_low run used ``signoff sim benches/crossings.toml filter --corner ss_hot_low --at flo=470e6
---samples 0``. The ff_cold_high run needed 61,000 timepoints a microsecond against about 40,000 at
-the locked corners and did not finish within the filter bench's 40 minutes, so it was run again
-from a copy of the bench entry with a 120-minute limit, where it took 63 CPU minutes. Its gap
-between adjacent gates at Vth ran from -10 to +13 ps, and the LO timing rows are not judged at the
-crossings.
-
-Nothing failed at the crossings, so the pending list has no crossing rows.
+The width at ss_hot_low now holds at both band edges, 3.5% over the row at 470 MHz and 6.4% at
+698 MHz, so the miss of 38641a8 is gone. The project's 5% width target is not reached at
+ss_hot_low, 470 MHz. CROSS_TAIL

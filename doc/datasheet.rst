@@ -123,8 +123,9 @@ pole at 3 MHz), and the code with the higher score is taken.
 
 Code 2 serves the whole band. The phase gates' pulse end moves later at ss_cold by about as much as
 the code's step grows there, so the on-time of the switches holds near 25% of the period at every
-corner (note "Selectivity margin from the switch on-time at ss_cold"), and the same code scores best
-at both band edges. The bench's include file (``benches/lo_codes.spice``) applies code 2 at every
+corner (note "Selectivity margin from the switch on-time at ss_cold"). Code 2 is taken at both band
+edges. The model scores code 1 higher, with a larger C_BB, but its wider overlap costs centre gain at
+ss_cold, where the gain row has 1.39 dB left with code 2. The bench's include file (``benches/lo_codes.spice``) applies code 2 at every
 LO.
 
 .. list-table::
@@ -136,11 +137,29 @@ LO.
      - Rejection at ff_hot, dB
      - Width at tt, MHz
      - Rejection at tt, dB
-BAND_ROWS
+   * - 470
+     - 2
+     - 1.527
+     - 5.42
+     - 1.533
+     - 6.40
+   * - 680
+     - 2
+     - 1.489
+     - 5.21
+     - not run
+     - not run
+   * - 698
+     - 2
+     - 1.534
+     - 5.23
+     - 1.764
+     - 5.67
 
 The figures at 470 and 698 MHz are the filter bench's in the CI run of 84ec99a, and those at
 680 MHz come from ``signoff sim`` of the filter bench at ss_cold and ff_hot alone, on the same tree
-(no tt run at 680 MHz). The earlier code table over the band, from ``make band`` with the model
+(no tt run at 680 MHz). At 680 MHz both rows hold with code 2, and the rejection at ff_hot is
+0.02 dB below its figure at 698 MHz, so the band's interior is as tight as its upper edge. The earlier code table over the band, from ``make band`` with the model
 calibrated on the filter runs of cd6e38c, described the earlier drivers and phase gate and is not
 repeated here. ``make band`` was not run again for this design.
 

@@ -79,4 +79,9 @@ came out wide. The price of the overlap is centre gain at ss_cold: 9.39 dB at 69
 11.57 dB before, still 1.39 dB over the gain row. The model also reads the overlap less well, within
 0.84 dB of the transistors on the rejection (tt, 698 MHz) against 0.21 dB before.
 
-ATTEMPT_FOUR
+A fourth step was simulated and not taken into the design. The filter bench ran at the two binding
+points of the CI run of 84ec99a, by ngspice on copies of that run's folders with the MIM units'
+sides grown so that C_BB is 58/56 of its value. It read 5.42 dB (+0.42 dB) at ff_hot, 698 MHz and
+1.478 MHz (+5.5%) at ss_cold, 470 MHz, so 58 units would meet both targets at those two points. It
+was not drawn or run through CI, because a full CI run now takes 107 minutes and would not have
+finished in the session. It is the next change to make, with the full corner set run again.

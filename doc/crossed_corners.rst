@@ -155,8 +155,13 @@ configuration that includes ``benches/crossings.toml`` and sets patience = 4, wi
      - 1.489
      - 6.37
      - -48.8 to -39.4
-CROSS_ROWS
 
 The width at ss_hot_low now holds at both band edges, 3.5% over the row at 470 MHz and 6.4% at
 698 MHz, so the miss of 38641a8 is gone. The project's 5% width target is not reached at
-ss_hot_low, 470 MHz. CROSS_TAIL
+ss_hot_low, 470 MHz.
+
+The two runs at ff_cold_high started at the same time and had not finished when the session
+ended. After 40 CPU minutes the one at 470 MHz had written its first transient only, and the one at
+698 MHz none, so the rejection at that crossing is not known for this design. It stands in the
+pending list under its own key until it is run again. The short benches were not run at the
+crossings for this design either.

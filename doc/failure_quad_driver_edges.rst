@@ -82,8 +82,11 @@ phase gate's outputs, slows the rise at 698 MHz and opens the ss_cold gap by a f
 Fix
 ---
 
-None yet. The kept sizes balance rise and fall at ss_cold, and every variant tried put one of
-them past 40 ps. The edges are at the budget, not under it, at 470 MHz.
+Not in the quad. The kept sizes balance rise and fall at ss_cold, and every variant tried put one
+of them past 40 ps. The phase gate's output NAND2, which drives the first stage, was then made 1.5
+times wider, and the gates rise and fall in 38.4 ps at most at ss_cold, 33.8 ps at tt and 32.9 ps at
+ff_hot (lochain bench on the tree of 84ec99a, note "Selectivity margin from the switch on-time at
+ss_cold").
 
 The gaps moved with the new drivers at every corner, with the delay codes unchanged:
 

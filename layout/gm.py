@@ -3,6 +3,7 @@ import argparse
 
 import klayout.db as db
 
+from cuts import fit
 from picture import write_png
 
 # Lengths are integer nm. The P half (xp, gp, hp, CCNP, CCPP, CXNP, CXPP, MDNP, RBP, RFP, RPP) is drawn
@@ -86,14 +87,6 @@ XP_BRANCH = (-4350, -3950)
 MB_Y = (71000, 71000 + BIAS_W)
 MB_NTAP = (70200, 70610)
 RREF_LOW = 78500
-
-
-def fit(low, high, size, space):
-    """Lower edges of as many cuts as fit in [low, high], centred on the 5 nm grid."""
-    count = (high - low - size) // (size + space) + 1
-    span = count * size + (count - 1) * space
-    start = low + (high - low - span) // 10 * 5
-    return [start + i * (size + space) for i in range(count)]
 
 
 class Pen:

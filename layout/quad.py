@@ -5,6 +5,7 @@ import sys
 
 import klayout.db as db
 
+from cuts import fit
 from picture import write_png
 
 # Lengths are integer nm. The upper half (drivers g0 and g3, heads, tracks, xp bar) is drawn once and again
@@ -66,14 +67,6 @@ INPUT_REACH = 800         # p pin stub beyond the driver edge, clear of the d li
 VSS_SPINE = (-1100, -500)
 VDD_SPINE = (-2000, -1400)
 TOP_Y = PTAP_HIGH[1]
-
-
-def fit(low, high, size, space):
-    """Lower edges of as many cuts as fit in [low, high], centred on the 5 nm grid."""
-    count = (high - low - size) // (size + space) + 1
-    span = count * size + (count - 1) * space
-    start = low + (high - low - span) // 10 * 5
-    return [start + i * (size + space) for i in range(count)]
 
 
 class Pen:

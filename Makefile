@@ -88,9 +88,19 @@ curves:
 crossings: netlists rtl layout
 	signoff sim benches/crossings.toml cquad stability testmux lochain --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
 
+# The drawn blocks' configurations run beside the whole filter's, on one core each, so that their DRC,
+# LVS and extraction do not wait for the filter's last long runs. Each block's report follows.
+BLOCK_CONFIGS := $(filter-out signoff/ketnpathfilter.toml,$(CONFIGS))
+
 test: netlists rtl layout ip
 	python3 -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  signoff run $$config -j 1 > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run signoff/ketnpathfilter.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

@@ -73,6 +73,7 @@ def main():
     print(f"transistor_db = {transistor:.4f}")
     print(f"model_db = {model:.4f}")
     print(f"error_db = {error_db(model, transistor):.4f}")
+    print(f"sim_us = {2e6 * stop:.4f}")
 
 
 if __name__ == "__main__":

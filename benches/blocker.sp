@@ -9,6 +9,7 @@ vb t1 0 sin(0 {case == 0 ? 0 : 0.15} {flo + (case == 0 ? 1 : case)*3e6} 0 0 0)
 * 0.7 us to settle, then a window of one cycle of the 3 MHz offset
 * The blocker's own start-up rings at the centre several times larger than the wanted tone, so
 * it needs six baseband time constants. The centre and the blocker are fitted together.
+.csparam stop = 1.04u
 .save v(outp) v(outn) v(emf) i(vdd)
 
 .control
@@ -17,11 +18,13 @@ set wr_vecnames
 foreach run_case 0 1 -1
   alterparam case = $run_case
   reset
-  tran 25p 1.04u 0 25p
+  tran 25p $&stop 0 25p
   let vout = v(outp) - v(outn)
   let vemf = v(emf)
   linearize vout vemf
   wrdata blocker_$run_case vout vemf
 end
+let sim_us = 3e6 * stop
+echo "sim_us = $&sim_us"
 .endc
 .end

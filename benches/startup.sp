@@ -59,5 +59,7 @@ let ck = v(xdut.xlo.ck)
 let ckb = v(xdut.xlo.ckb)
 linearize supply outp outn ck ckb
 wrdata startup.data supply outp outn ck ckb
+let sim_us = 1e6 * time[length(time) - 1]
+echo "sim_us = $&sim_us"
 .endc
 .end

@@ -7,14 +7,22 @@ from pathlib import Path
 
 import numpy as np
 
-FILTER_SETTLE = 0.7e-6
+FILTER_SETTLE = 0.6e-6
 FILTER_WINDOW = 1.0e-6
+SAMPLE_WINDOW = 1 / 3.0e6
 BLOCKER_SETTLE = 0.7e-6
 BLOCKER_WINDOW = 1 / 3.0e6
 OFFSETS = (1.0e6, 2.0e6, 3.0e6)
 REJECTION_OFFSET = 3.0e6
 BLOCKER_OFFSET = 3.0e6
 ONE_DB = 10 ** 0.1
+
+# Output left on the window's empty bins within RESIDUAL_SPAN of the LO, the rms of a bin as a share
+# of the centre tone's output. A start-up that has not died away, or a tone that is not a whole
+# number of periods in the window, spreads over these bins and over the tones' own. The transistor
+# runs leave a floor of up to 0.11% a bin in the 1 us window.
+RESIDUAL_SPAN = 9.0e6
+RESIDUAL_BOUND = 0.005
 
 
 class MeasureError(Exception):
@@ -158,6 +166,32 @@ def gate_timing(samples, flo):
     return {"gap_min_ps": handovers.min() * 1e12, "gap_max_ps": handovers.max() * 1e12, "pulse_faults": faults, "vth_v": level}
 
 
+def residual(samples, flo, offsets):
+    """The rms output of an empty bin near the LO, as a share of the centre tone's output.
+
+    The bins lie on the window's own grid and are fitted together, because a window of one 3 MHz
+    cycle is not a whole number of LO periods. The run's tones and their mirrors are signal, and every
+    other bin within RESIDUAL_SPAN should be empty. Past RESIDUAL_BOUND the tones cannot be trusted.
+    """
+    time = samples["time"]
+    grid = 1 / (len(time) * (time[1] - time[0]))
+    count = int(round(RESIDUAL_SPAN / grid))
+    known = {int(round(offset / grid)) for offset in offsets} | {-int(round(offset / grid)) for offset in offsets}
+    empty = [k for k in range(-count, count + 1) if k not in known]
+    if not empty:
+        raise MeasureError("the window leaves no empty bin near the LO")
+    columns = []
+    for k in range(-count, count + 1):
+        columns += [np.cos(2 * np.pi * (flo + k * grid) * time), np.sin(2 * np.pi * (flo + k * grid) * time)]
+    fitted, *_ = np.linalg.lstsq(np.column_stack(columns), samples["vout"], rcond=None)
+    amplitudes = np.hypot(fitted[0::2], fitted[1::2])
+    share = math.sqrt(np.mean([amplitudes[k + count] ** 2 for k in empty])) / amplitudes[count]
+    if share > RESIDUAL_BOUND:
+        raise MeasureError(f"{100 * share:.2f}% of the centre output lies off the tones near the LO "
+                           f"(bound {100 * RESIDUAL_BOUND:g}%): the run has not settled or a tone is off the window's grid")
+    return share
+
+
 def filter_figures(upper, lower, flo):
     """Figures of the two filter transients: tones above the LO, and tones below it.
 
@@ -175,6 +209,7 @@ def filter_figures(upper, lower, flo):
     rejection_upper = 10 * math.log10(centre_power / dict(above)[REJECTION_OFFSET])
     rejection_lower = 10 * math.log10(centre_power / dict(below)[-REJECTION_OFFSET])
     images = [image_ratio(upper, flo, OFFSETS[0]), image_ratio(lower, flo, -OFFSETS[0])]
+    residuals = [residual(upper, flo, (0,) + OFFSETS), residual(lower, flo, (0,) + OFFSETS)]
     timing = [gate_timing(run, flo) for run in (upper, lower)]
     return {
         "gain_db": 10 * math.log10(centre_power),
@@ -185,11 +220,34 @@ def filter_figures(upper, lower, flo):
         "rejection_upper_db": rejection_upper,
         "rejection_lower_db": rejection_lower,
         "image_pct": 100 * max(images),
+        "residual_pct": 100 * max(residuals),
         "idd_ma": 1e3 * (np.mean(upper["idd"]) + np.mean(lower["idd"])) / 2,
         "gap_min_ps": min(one["gap_min_ps"] for one in timing),
         "gap_max_ps": max(one["gap_max_ps"] for one in timing),
         "pulse_faults": max(one["pulse_faults"] for one in timing),
         "vth_v": timing[0]["vth_v"],
+    }
+
+
+def sample_figures(upper, lower, flo):
+    """Rejection of a mismatch sample, whose runs hold the centre and one 3 MHz tone each.
+
+    The window is one cycle of 3 MHz, so the centre, the tone and the tone's mirror are fitted
+    together. The centre is in antiphase between the runs, as in filter_figures.
+    """
+    upper = window(upper, FILTER_SETTLE, SAMPLE_WINDOW)
+    lower = window(lower, FILTER_SETTLE, SAMPLE_WINDOW)
+    above, below = flo + REJECTION_OFFSET, flo - REJECTION_OFFSET
+    centre = (gain(upper, flo, [above, below]) + gain(lower, flo, [below, above])) / 2
+    rejection_upper = 20 * math.log10(abs(centre) / abs(gain(upper, above, [flo, below])))
+    rejection_lower = 20 * math.log10(abs(centre) / abs(gain(lower, below, [flo, above])))
+    residuals = [residual(upper, flo, (0, REJECTION_OFFSET)), residual(lower, flo, (0, REJECTION_OFFSET))]
+    return {
+        "gain_db": 20 * math.log10(abs(centre)),
+        "rejection_db": min(rejection_upper, rejection_lower),
+        "rejection_upper_db": rejection_upper,
+        "rejection_lower_db": rejection_lower,
+        "residual_pct": 100 * max(residuals),
     }
 
 
@@ -222,7 +280,9 @@ def main(argv):
     except (KeyError, ValueError) as error:
         raise MeasureError(f"SIGNOFF_DIR and SIGNOFF_FLO must be set ({error})") from None
     if argv[1] == "filter":
-        figures = filter_figures(read_columns(folder / "filter_1"), read_columns(folder / "filter_-1"), flo)
+        runs = [read_columns(folder / f"filter_{side}") for side in (1, -1)]
+        sample = bool(os.environ.get("SIGNOFF_SEED"))
+        figures = (sample_figures if sample else filter_figures)(*runs, flo)
     else:
         runs = [read_columns(folder / f"blocker_{case}") for case in (0, 1, -1)]
         figures = blocker_figures(*runs, flo)

@@ -267,3 +267,51 @@ and the signed figures from the CI run named in the README.
        the earlier tree at about half its earlier speed, and the drawn Gm made each filter run about
        a third dearer. The CI limit is not met (README, section "Results")
      - .ci/run time and the README's CPU table
+   * - 24
+     - The plan's count of whole-filter microseconds took two mismatch samples where the locked row
+       takes five, and credited a coarser step cap with halving the cost, which no run had shown.
+       The tree of bec1dd6 needs 68 us of whole filter, about 850 CPU minutes at the slowest rate
+       seen with the rest of CI.
+     - blocks the CI limit
+     - The budget is counted in simulated microseconds and judged at 11.5 CPU minutes a
+       microsecond. Every whole-filter bench prints its microseconds (sim_us), and a lever is
+       credited only with what its runs showed (note "Sign-off cost")
+     - the README's CPU table of a whole .ci/run; the project's pending row signoff_cost
+   * - 25
+     - The 25 ps step cap, not the truncation control, sets most timepoints, and a coarser cap
+       turns the 29 to 53 ps overlap at Vth into a step artefact.
+     - can hide a failing row
+     - The cap stays at 25 ps. The truncation control moves the figures too: trtol 20 put every
+       step on the cap and took 20% fewer iterations, but moved the width by -3.6% and the gap by
+       5.3 ps at ss_cold, 698 MHz, so it was not taken (note "Loose truncation control moved the
+       filter's figures")
+     - the side-by-side filter runs at the six corner and band-edge points in that note
+   * - 26
+     - A least-squares fit over 0.5 us leaks every tone that it does not fit, and a start-up ring
+       weighs more in a shorter frame.
+     - can hide a failing row
+     - Every window holds whole periods of its tones and their mirrors: the filter keeps its 1 MHz
+       grid and 1 us window, and a mismatch sample reads the centre and 3 MHz tones alone in one
+       3 MHz cycle. The tone reading fails when an empty bin within 9 MHz of the LO holds more than
+       0.5% of the centre output (residual_pct); the transistor runs read at most 0.11% in the
+       1 us window and 0.14% in the short one
+     - tests of the tone measurement: tones with mirrors and a leak, a decaying ring past the
+       bound in either run, and a whole-filter record read as a sample
+   * - 27
+     - Centre tones in antiphase cancel the LO leak only in the mean of the +3 and -3 MHz blocker
+       runs, so a blocker reading that averaged the sides would read drops of 1.0 and 0.6 dB as
+       0.8 dB.
+     - can hide a failing row
+     - The blocker bench keeps its own centre-alone run, in the same phase as its blocked runs, so
+       the leak is common to both readings of each side, and each side's drop is read on its own.
+       The merge of the blocker into the filter's runs, which needed the subtraction, cannot be
+       made: signoff judges each locked row on the runs of the bench that its figure names (note
+       "Sign-off cost")
+     - a test of the blocker reading with a 3% leak and drops of 1.0 and 0.6 dB in both orders
+   * - 28
+     - A model that follows the gate waveforms multiplies the cost of each call, and the noise sum
+       could take 0.4 GB a piece.
+     - blocks the CI limit
+     - Not built yet: the model still takes ideal switches between the half-way crossings. The
+       pieces are to be converged once per corner and band edge and stored in the parameter file
+     - pending: the model from the gate waveforms

@@ -202,6 +202,23 @@ def test_command_fails_without_files(tmp_path):
     assert "gain_db" not in done.stdout
 
 
+def test_command_reads_a_sample_as_rejection_only(tmp_path):
+    for side, run in zip((1, -1), sample_runs(single_pole(3.0, pole_for_width(1.5e6)))):
+        write_columns(tmp_path / f"filter_{side}", run)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_FLO="698e6", SIGNOFF_SEED="3")
+    done = subprocess.run([sys.executable, str(Path(tones.__file__)), "filter"], env=environment, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert "width_mhz" not in figures
+    assert float(figures["rejection_db"]) == pytest.approx(10 * math.log10(1 + (3e6 / pole_for_width(1.5e6)) ** 2), abs=1e-3)
+
+    # the same short records without a seed are read as a whole filter run, which they are too short for
+    environment.pop("SIGNOFF_SEED")
+    done = subprocess.run([sys.executable, str(Path(tones.__file__)), "filter"], env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "gain_db" not in done.stdout
+
+
 def test_command_prints_blocker_figures(tmp_path):
     for case, gain in ((0, 3.0), (1, 2.8), (-1, 2.9)):
         write_columns(tmp_path / f"blocker_{case}", synthesize(lambda offset, gain=gain: gain, (0,), stop=BLOCKER_STOP))
@@ -240,16 +257,111 @@ def turned_on(width, offsets, centre_phase=0.0, flo=FLO):
 
 
 def test_settle_hides_the_start_up_of_the_narrowest_filter():
-    # at the narrowest width the start-up decays slowest; after 0.5 us it would still read 1% wide
+    # Every tone here starts at full amplitude with the slowest start-up of the narrowest width. After
+    # 0.6 us it reads 0.22% wide; after 0.5 us it would read 1% wide.
     upper = turned_on(1.4e6, (0,) + tones.OFFSETS)
     lower = turned_on(1.4e6, (0,) + tuple(-o for o in tones.OFFSETS), centre_phase=np.pi)
-    assert tones.filter_figures(upper, lower, FLO)["width_mhz"] == pytest.approx(1.4, rel=0.001)
+    figures = tones.filter_figures(upper, lower, FLO)
+    assert figures["width_mhz"] == pytest.approx(1.4, rel=0.003)
     early = tones.FILTER_SETTLE
     try:
         tones.FILTER_SETTLE = 0.5e-6
         assert tones.filter_figures(upper, lower, FLO)["width_mhz"] > 1.4 * 1.008
     finally:
         tones.FILTER_SETTLE = early
+
+
+def ring(run, amplitude, offset, decay):
+    """A start-up that has not died away: a tone off the window's grid, decaying from time zero."""
+    time = run["time"]
+    run["vout"] = run["vout"] + amplitude * np.exp(-time / decay) * np.cos(2 * np.pi * (FLO + offset) * time + 0.4)
+    return run
+
+
+def mirror(run, response, offsets, share):
+    """The mirror image of each tone off the centre, at share of the tone's output."""
+    time = run["time"]
+    for offset in offsets:
+        h = response(offset)
+        run["vout"] = run["vout"] + 0.01 * share * abs(h) * np.cos(2 * np.pi * (FLO - offset) * time - np.angle(h))
+    return run
+
+
+def test_residual_keeps_tones_mirrors_and_leak_and_fails_a_ring():
+    pole = pole_for_width(1.6e6)
+    upper, lower = filter_runs(single_pole(2.0, pole), leak=0.03 * 2.0 * 0.01)
+    mirrored = (mirror(upper, single_pole(2.0, pole), tones.OFFSETS, 0.05),
+                mirror(lower, single_pole(2.0, pole), [-o for o in tones.OFFSETS], 0.05))
+    clean = tones.filter_figures(*filter_runs(single_pole(2.0, pole)), FLO)
+    figures = tones.filter_figures(*mirrored, FLO)
+    assert figures["residual_pct"] < 0.01
+    assert figures["rejection_db"] == pytest.approx(clean["rejection_db"], abs=0.01)
+
+    # A start-up 0.4 MHz off the LO with the baseband time constant of ss_cold, 30% of the centre
+    # output at the start of the window, moves the rejection by about 0.3 dB: past the bound in either run.
+    left = 0.3 * 2.0 * 0.01 / math.exp(-tones.FILTER_SETTLE / 0.12e-6)
+    for side in (0, 1):
+        runs = list(filter_runs(single_pole(2.0, pole)))
+        ring(runs[side], left, 0.4e6, 0.12e-6)
+        with pytest.raises(tones.MeasureError, match="off the tones"):
+            tones.filter_figures(*runs, FLO)
+
+    # a tenth of that passes and reads its share
+    runs = list(filter_runs(single_pole(2.0, pole)))
+    ring(runs[1], left / 10, 0.4e6, 0.12e-6)
+    assert tones.filter_figures(*runs, FLO)["residual_pct"] == pytest.approx(0.08, abs=0.01)
+
+
+def sample_runs(response, leak=0.0):
+    stop = tones.FILTER_SETTLE + tones.SAMPLE_WINDOW + 2 * STEP
+    upper = synthesize(response, (0, tones.REJECTION_OFFSET), stop=stop, leak=leak)
+    lower = synthesize(response, (0, -tones.REJECTION_OFFSET), stop=stop, centre_phase=np.pi, leak=leak)
+    return upper, lower
+
+
+def test_sample_rejection_of_a_known_pole_both_sides():
+    pole = pole_for_width(1.5e6)
+    expected = 10 * math.log10(1 + (3e6 / pole) ** 2)
+    figures = tones.sample_figures(*sample_runs(single_pole(3.0, pole)), FLO)
+    assert figures["rejection_db"] == pytest.approx(expected, abs=0.001)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(3.0), abs=0.001)
+
+    low = tones.sample_figures(*sample_runs(single_pole(3.0, pole, shift=-0.3e6)), FLO)
+    high = tones.sample_figures(*sample_runs(single_pole(3.0, pole, shift=0.3e6)), FLO)
+    assert low["rejection_db"] == pytest.approx(low["rejection_lower_db"])
+    assert high["rejection_db"] == pytest.approx(high["rejection_upper_db"])
+    assert low["rejection_upper_db"] - low["rejection_lower_db"] > 1.0
+    assert high["rejection_lower_db"] - high["rejection_upper_db"] > 1.0
+
+
+def test_sample_rejection_ignores_leak_and_mirror():
+    pole = pole_for_width(1.5e6)
+    clean = tones.sample_figures(*sample_runs(single_pole(3.0, pole)), FLO)
+    upper, lower = sample_runs(single_pole(3.0, pole), leak=0.03 * 3.0 * 0.01)
+    mirror(upper, single_pole(3.0, pole), [tones.REJECTION_OFFSET], 0.05)
+    mirror(lower, single_pole(3.0, pole), [-tones.REJECTION_OFFSET], 0.05)
+    dirty = tones.sample_figures(upper, lower, FLO)
+    assert dirty["rejection_db"] == pytest.approx(clean["rejection_db"], abs=0.01)
+    assert dirty["residual_pct"] < 0.01
+
+
+def test_sample_reading_of_a_whole_filter_record_fails():
+    # a record with the 1 and 2 MHz tones, which are not whole periods of the sample's window
+    with pytest.raises(tones.MeasureError, match="off the tones"):
+        tones.sample_figures(*filter_runs(single_pole(2.0, pole_for_width(1.5e6))), FLO)
+
+
+def test_blocker_drop_with_a_leak_and_unequal_sides():
+    # drops of 1.0 and 0.6 dB with an LO leak of 3% of the centre output: the worse side is read,
+    # not the mean of the two
+    def run(gain):
+        return synthesize(lambda offset: gain, (0,), stop=BLOCKER_STOP, leak=0.03 * 3.0 * 0.01)
+
+    one, six = 3.0 / 10 ** (1.0 / 20), 3.0 / 10 ** (0.6 / 20)
+    for above, below in ((one, six), (six, one)):
+        figures = tones.blocker_figures(run(3.0), run(above), run(below), FLO)
+        assert figures["gain_drop_db"] == pytest.approx(1.0, abs=0.05)
+        assert abs(figures["gain_drop_upper_db"] - figures["gain_drop_lower_db"]) == pytest.approx(0.4, abs=0.05)
 
 
 def test_blocker_figures_fit_each_blocker_on_its_own_side():

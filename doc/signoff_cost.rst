@@ -1,0 +1,198 @@
+Sign-off cost
+=============
+
+Nearly all of the sign-off's time goes into transients of the whole filter, with its live LO chain,
+the extracted quad, MIM array, test mux and Gm, and the load quad: about 42,000 timepoints a
+simulated microsecond at the 25 ps step cap. The cost is therefore counted in simulated microseconds
+of the whole filter, and each whole-filter bench prints its own as sim_us. A run's CPU time is its
+microseconds times the machine's rate, which was 3.5 to 11.5 CPU minutes a microsecond on the
+machines of this project, and the budget is judged at 11.5.
+
+.. list-table:: Whole-filter microseconds of one .ci/run
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Before, us a run
+     - Now, us a run
+     - Before, us
+     - Now, us
+   * - filter
+     - 6
+     - 3.4
+     - 3.2
+     - 20.4
+     - 19.2
+   * - filter, mismatch samples
+     - 5
+     - 3.4
+     - 1.87
+     - 17.0
+     - 9.3
+   * - blocker
+     - 6
+     - 3.12
+     - 3.12
+     - 18.7
+     - 18.7
+   * - agreement
+     - 6
+     - 1.67
+     - 1.67
+     - 10.0
+     - 10.0
+   * - startup
+     - 3
+     - 0.75
+     - 0.75
+     - 2.3
+     - 2.3
+   * - all
+     -
+     -
+     -
+     - 68.4
+     - 59.5
+
+"Before" is the tree of bec1dd6. The levers below were compared with that tree's filter runs at tt,
+ss_cold and ff_hot at both band edges (``signoff sim signoff/ketnpathfilter.toml filter --corner
+tt,ss_cold,ff_hot --at flo=470e6,698e6 --samples 0`` on bec1dd6, whose figures equal those of the
+CI run of 84ec99a). A lever is taken only where every figure stays within 0.02 dB, 0.3% of width
+and 1 ps of gap.
+
+Settling at 0.6 us
+------------------
+
+The filter's window now starts at 0.6 us, five baseband time constants of the slowest corner, and
+each of its two transients is 0.1 us shorter. The comparison reads the same runs of bec1dd6 with the
+window starting at 0.7 and at 0.6 us, which is exact, because a run's waveform up to 1.6 us does not
+depend on where it stops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, MHz
+     - Gain, dB
+     - Width, MHz
+     - Rejection, dB
+     - Smallest gap, ps
+     - Largest gap, ps
+   * - tt, 470
+     - 12.1584 to 12.1552
+     - 1.5331 to 1.5349
+     - 6.3967 to 6.3972
+     - -41.51, same
+     - -30.68, same
+   * - tt, 698
+     - 10.8137 to 10.8131
+     - 1.7643 to 1.7647
+     - 5.6684 to 5.6706
+     - -39.77, same
+     - -29.64, same
+   * - ss_cold, 470
+     - 10.0800 to 10.0802
+     - 1.5274 to 1.5289
+     - 6.6023 to 6.6048
+     - -43.56, same
+     - -32.24 to -32.17
+   * - ss_cold, 698
+     - 9.3863 to 9.3842
+     - 1.5342 to 1.5348
+     - 6.5151 to 6.5213
+     - -37.54, same
+     - -22.09, same
+   * - ff_hot, 470
+     - 11.9836 to 11.9833
+     - 1.7856 to 1.7862
+     - 5.4237 to 5.4252
+     - -52.91, same
+     - -43.71, same
+   * - ff_hot, 698
+     - 11.4309 to 11.4304
+     - 1.8340 to 1.8347
+     - 5.2293 to 5.2303
+     - -47.12 to -47.23
+     - -35.90 to -35.98
+
+The largest moves are 0.12% of width (tt, 470 MHz), 0.006 dB of rejection (ss_cold, 698 MHz),
+0.003 dB of gain and 0.11 ps of gap. The lever was taken.
+
+Mismatch samples on the centre and 3 MHz tones
+----------------------------------------------
+
+A mismatch sample feeds only the rejection row, so it now drops the 1 and 2 MHz tones and reads a
+window of one 3 MHz cycle after 0.6 us. The centre, the 3 MHz tone and that tone's mirror are
+fitted together, because the window does not hold whole LO periods. Each of its two transients is
+0.93 us, against 1.7 us. The deck takes the short form when the kit's mismatch switch is on, and
+the measurement script when signoff gives it a seed.
+
+The comparison ran the short form without mismatch at the six points, in a copy of the project
+whose filter deck forced it, and read it with the sample reading. The worse-side rejection is the
+row's figure:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, MHz
+     - Rejection, dB, filter of bec1dd6
+     - Rejection, dB, short form
+     - Difference, dB
+   * - tt, 470
+     - 6.3967
+     - 6.4041
+     - +0.0074
+   * - tt, 698
+     - 5.6684
+     - 5.6656
+     - -0.0028
+   * - ss_cold, 470
+     - 6.6023
+     - 6.5969
+     - -0.0055
+   * - ss_cold, 698
+     - 6.5151
+     - 6.5313
+     - +0.0162
+   * - ff_hot, 470
+     - 5.4237
+     - 5.4214
+     - -0.0024
+   * - ff_hot, 698
+     - 5.2293
+     - 5.2305
+     - +0.0012
+
+Every point is within 0.02 dB, and the lever was taken. The better side moves more, by up to
+0.036 dB (ss_cold, 470 MHz, 6.777 against 6.741 dB), because it is read from a third of the time.
+The short form reads no width, and the gates' gaps are not printed from it.
+
+Packing
+-------
+
+``make test`` runs the four drawn blocks' configurations beside the whole filter's, one core each,
+instead of after it, so their DRC, LVS and extraction no longer add to the wall time.
+
+Levers not taken
+----------------
+
+- A looser truncation check (trtol 20) took 20% fewer iterations and moved the width by up to
+  3.6%, so it was not taken (note "Loose truncation control moved the filter's figures").
+- The blocker's centre-alone transient needs only 0.6 us of settling, which would save 0.11 us a
+  run. It was not compared, and not taken.
+- Runs that repeat each other across benches. The blocker's centre-alone run repeats the filter's
+  centre gain and the agreement's transient repeats the filter's rejection, but signoff judges each
+  locked row on the runs of the bench that its figure names (blocker.gain_drop_db,
+  agreement.error_db), and benches share no runs. One command bench cannot print another bench's
+  figures, and a bench that read another's run folder would be reading a result, not simulating.
+  So each of the three benches keeps its own transients. This stands in the pending list with a
+  reason that starts with "tool:".
+
+What is left
+------------
+
+The levers taken cut 8.9 us of the 68.4. At 11.5 CPU minutes a microsecond the rest is about 685
+CPU minutes of whole filter, against 560 for the whole CI, and a filter run of 3.2 us is about
+37 minutes, against half of its 40. The budget is not met. The lever that can reach it is the cost
+of a timepoint: 271 of the 399 transistors evaluated at each iteration are in the LO chain, so a
+leaner LO chain with the same timing and every LO row, or bench merging that signoff allows, is the
+next step.

@@ -125,7 +125,7 @@ Code 2 serves the whole band. The phase gates' pulse end moves later at ss_cold 
 the code's step grows there, so the on-time of the switches holds near 25% of the period at every
 corner (note "Selectivity margin from the switch on-time at ss_cold"). Code 2 is taken at both band
 edges. The model scores code 1 higher, with a larger C_BB, but its wider overlap costs centre gain at
-ss_cold, where the gain row has 1.39 dB left with code 2. The bench's include file (``benches/lo_codes.spice``) applies code 2 at every
+ss_cold, where the gain row has 1.38 dB left with code 2. The bench's include file (``benches/lo_codes.spice``) applies code 2 at every
 LO.
 
 .. list-table::
@@ -139,9 +139,9 @@ LO.
      - Rejection at tt, dB
    * - 470
      - 2
-     - 1.527
-     - 5.42
-     - 1.533
+     - 1.529
+     - 5.43
+     - 1.535
      - 6.40
    * - 680
      - 2
@@ -151,14 +151,14 @@ LO.
      - not run
    * - 698
      - 2
-     - 1.534
+     - 1.535
      - 5.23
-     - 1.764
+     - 1.765
      - 5.67
 
-The figures at 470 and 698 MHz are the filter bench's in the CI run of 84ec99a, and those at
-680 MHz come from ``signoff sim`` of the filter bench at ss_cold and ff_hot alone, on the same tree
-(no tt run at 680 MHz). At 680 MHz both rows hold with code 2, and the rejection at ff_hot is
+The figures at 470 and 698 MHz are the filter bench's in the CI run of 4b348c9, and those at
+680 MHz come from ``signoff sim`` of the filter bench at ss_cold and ff_hot alone, on the tree of
+84ec99a, whose window started 0.1 us later (no tt run at 680 MHz). At 680 MHz both rows hold with code 2, and the rejection at ff_hot is
 0.02 dB below its figure at 698 MHz, so the band's interior is as tight as its upper edge. The earlier code table over the band, from ``make band`` with the model
 calibrated on the filter runs of cd6e38c, described the earlier drivers and phase gate and is not
 repeated here. ``make band`` was not run again for this design.
@@ -169,9 +169,11 @@ Performance
 -----------
 
 The table is ``build/signoff/ketnpathfilter/spec/table.md`` of the run of ``.ci/run`` on commit
-84ec99a, in a fresh clone with an empty HOME, with its margins added. That run ended in SIGNOFF FAIL
-only because signoff refused row lo_gap's negative figure, which the filter bench entry now declares
-as printed (README, section "Results"). Every transistor figure simulates the quad, the MIM array,
+4b348c9, in a fresh clone with an empty HOME, with its margins added. That run ended with exit 0
+and SIGNOFF OPEN, with rows lo_overlap and lo_overlap_mismatch in the pending list (README, section
+"Results"). The filter's figures move with where ngspice places its timepoints on the switch-gate
+edges, by about 3.5% of width and up to 0.12 dB of rejection at the binding points (note "Loose
+truncation control moved the filter's figures"). Every transistor figure simulates the quad, the MIM array,
 the test mux and the Gm from their C-only extraction, and the LO chain from its schematics (signoff calls these figures "on the
 schematic"). Rows at 470 and 698 MHz hold at both band edges and at tt, ss_cold and ff_hot unless the
 row says otherwise. A margin is the distance from the limit, positive where the row is met.
@@ -188,39 +190,39 @@ row says otherwise. A margin is the distance from the limit, positive where the 
      - From
    * - whole filter on transistors with its LO chain running: rejection at 3 MHz offset, typical
      - at least 5 dB
-     - 5.6684
+     - 5.6706
      - tt flo=698000000.0
-     - +0.668 dB
+     - +0.671 dB
      - transistors (extracted core)
    * - whole filter on transistors with its LO chain running: rejection at 3 MHz offset, every corner
      - at least 5 dB
-     - 5.2293
+     - 5.2303
      - ff_hot flo=698000000.0
-     - +0.229 dB
+     - +0.23 dB
      - transistors (extracted core)
    * - rejection at 3 MHz offset over a short fixed-seed mismatch run (LO skew and switch matching), 698 MHz
      - at least 5 dB
-     - 5.6244
+     - 5.6272
      - tt flo=698000000.0 sample 2
-     - +0.624 dB
+     - +0.627 dB
      - transistors (extracted core)
    * - gain from source EMF to Gm output at the LO frequency, test mux off; transistors, every corner
      - at least 8 dB
-     - 9.3863
+     - 9.3842
      - ss_cold flo=698000000.0
-     - +1.39 dB
+     - +1.38 dB
      - transistors (extracted core)
    * - width within 1 dB of centre gain; transistors, every corner
      - at least 1.4 MHz
-     - 1.5274
+     - 1.5289
      - ss_cold flo=470000000.0
-     - +0.127 MHz
+     - +0.129 MHz
      - transistors (extracted core)
    * - rejection at 3 MHz offset, worse side; extracted core, every corner
      - at least 5 dB
-     - 5.2293
+     - 5.2303
      - ff_hot flo=698000000.0
-     - +0.229 dB
+     - +0.23 dB
      - transistors (extracted core)
    * - gain drop under a 0.15 V peak differential blocker 3 MHz off; transistors, every corner
      - at most 1 dB
@@ -254,7 +256,7 @@ row says otherwise. A margin is the distance from the limit, positive where the 
      - transistors (extracted core)
    * - stretch: rejection at 3 MHz offset, typical
      - at least 7 dB
-     - 5.6684
+     - 5.6706
      - tt flo=698000000.0
      - -1.33 dB
      - transistors (extracted core)
@@ -339,7 +341,7 @@ row says otherwise. A margin is the distance from the limit, positive where the 
    * - largest gap between adjacent switch gates at Vth, whole filter
      - at most 10 ps
      - -22.088
-     - ss_cold flo=698000000.0, from the bench's output; signoff refused its sign in that run
+     - ss_cold flo=698000000.0
      - +32.1 ps
      - transistors (extracted core)
    * - slivers and missing pulses on the switch gates over the filter window

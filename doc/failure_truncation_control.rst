@@ -68,6 +68,36 @@ rise and fall in 33 to 38 ps, and with trtol 20 each edge gets one or two 25 ps 
 that adjacent baseband capacitors share while two gates overlap at Vth then depends on where the
 steps fall, and the centre gain, the width and the gaps move with it, in no fixed direction.
 
+A tighter check moved them as well. The filter at ss_cold and ff_hot, 698 MHz with trtol 3, in a
+copy of the project, took 51,800 and 66,100 timepoints a microsecond and read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, MHz
+     - trtol
+     - Width, MHz
+     - Rejection, dB
+     - Gain, dB
+     - Smallest gap, ps
+   * - ss_cold, 698
+     - 3, 7, 20
+     - 1.4832, 1.5348, 1.4790
+     - 6.671, 6.521, 6.699
+     - 9.563, 9.384, 9.615
+     - -34.38, -37.54, -32.25
+   * - ff_hot, 698
+     - 3, 7, 20
+     - 1.8413, 1.8347, 1.8723
+     - 5.184, 5.230, 5.109
+     - 11.389, 11.430, 11.271
+     - -46.54, -47.23, -47.29
+
+The default (7) is not the middle of the three, so step placement alone moves the binding width by
+about 3.5% and the binding rejection by up to 0.12 dB. Every row still holds in all three (width
+1.479 MHz at worst, rejection 5.109 dB at worst), but the comparison's own bounds of 0.02 dB and
+0.3% are finer than the filter bench resolves.
+
 Fix
 ---
 

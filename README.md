@@ -23,35 +23,31 @@ phase on.
 ## Results
 
 The table below is `build/signoff/ketnpathfilter/spec/table.md` of one run of `.ci/run` on commit
-84ec99a, in a fresh clone with an empty HOME. Every transistor bench simulates the quad, the MIM
+4b348c9, in a fresh clone with an empty HOME. Every transistor bench simulates the quad, the MIM
 array, the test mux and the Gm from their C-only extraction, and the LO chain from its schematic
 netlists, which is why signoff calls each figure "on the schematic". The model rows come from the
 harmonic-transfer model with parameters from block simulations at the same corner, and the logic
-rows from Icarus and the stock OpenROAD flow. The three planted faults of this configuration were
-caught, and the Gm, MIM array, quad and test mux ended in SIGNOFF PASS in their own configurations.
+rows from Icarus and the stock OpenROAD flow.
 
-That run ended in SIGNOFF FAIL and exit 2, and it is not a sign-off. Every row of the specification
-was met, but signoff refused the project's row lo_gap: its figure, the largest gap at Vth, read
--43.7 ps, which meets "at most 10 ps" by its sign alone. The sign is right, because every handover
-now overlaps, so the filter bench entry now declares the figure as printed (`as_printed`). The
-whole `.ci/run` was not run again after that change. One filter run at ss_cold, 698 MHz with it is
-recorded in the closing paragraph of this section. The rows lo_overlap and lo_overlap_mismatch are
-missed and stand in `signoff/pending`.
+That run ended with exit 0 and SIGNOFF OPEN for the whole filter, so it is not a sign-off. Every
+row of the specification was met. The project's rows lo_overlap and lo_overlap_mismatch are missed
+and stand in `signoff/pending`. The three planted faults of this configuration were caught, and the
+Gm, MIM array, quad and test mux ended in SIGNOFF PASS in their own configurations.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole filter on transistors with its LO chain running: rejection at 3 MHz offset, typical | at least 5 | 5.6684 | dB | tt flo=698000000.0 | 5.6684 | 6.3967 | met on the schematic |
-| whole filter on transistors with its LO chain running: rejection at 3 MHz offset, every corner | at least 5 | 5.2293 | dB | ff_hot flo=698000000.0 | 5.2293 | 6.6024 | met on the schematic |
-| rejection at 3 MHz offset over a short fixed-seed mismatch run (LO skew and switch matching), 698 MHz | at least 5 | 5.6244 | dB | tt flo=698000000.0 sample 2 | 5.6244 | 6.0591 | met on the schematic |
-| gain from source EMF to Gm output at the LO frequency, test mux off; transistors, every corner | at least 8 | 9.3863 | dB | ss_cold flo=698000000.0 | 9.3863 | 12.158 | met on the schematic |
-| width within 1 dB of centre gain; transistors, every corner | at least 1.4 | 1.5274 | MHz | ss_cold flo=470000000.0 | 1.5274 | 1.834 | met on the schematic |
-| rejection at 3 MHz offset, worse side; extracted core, every corner | at least 5 | 5.2293 | dB | ff_hot flo=698000000.0 | 5.2293 | 6.6024 | met on the schematic |
+| whole filter on transistors with its LO chain running: rejection at 3 MHz offset, typical | at least 5 | 5.6706 | dB | tt flo=698000000.0 | 5.6706 | 6.3972 | met on the schematic |
+| whole filter on transistors with its LO chain running: rejection at 3 MHz offset, every corner | at least 5 | 5.2303 | dB | ff_hot flo=698000000.0 | 5.2303 | 6.6048 | met on the schematic |
+| rejection at 3 MHz offset over a short fixed-seed mismatch run (LO skew and switch matching), 698 MHz | at least 5 | 5.6272 | dB | tt flo=698000000.0 sample 2 | 5.6272 | 6.0625 | met on the schematic |
+| gain from source EMF to Gm output at the LO frequency, test mux off; transistors, every corner | at least 8 | 9.3842 | dB | ss_cold flo=698000000.0 | 9.3842 | 12.155 | met on the schematic |
+| width within 1 dB of centre gain; transistors, every corner | at least 1.4 | 1.5289 | MHz | ss_cold flo=470000000.0 | 1.5289 | 1.8347 | met on the schematic |
+| rejection at 3 MHz offset, worse side; extracted core, every corner | at least 5 | 5.2303 | dB | ff_hot flo=698000000.0 | 5.2303 | 6.6048 | met on the schematic |
 | gain drop under a 0.15 V peak differential blocker 3 MHz off; transistors, every corner | at most 1 | 0.29964 | dB | ss_cold flo=698000000.0 | 0.045713 | 0.29964 | met on the schematic |
 | held-on switch resistance through the test mux against direct, worst switch; transistors, every corner | at most 10 | 1.5925 | % | ff_hot | 1.501 | 1.5925 | met on the schematic |
 | held-on switch resistance through the test mux against direct, worst switch; mismatch run | at most 10 | 1.5814 | % | tt sample 6 | 1.503 | 1.5814 | met on the schematic |
 | IIP3 with tones 3 and 5.6 MHz off and IM3 at 400 kHz, peak per tone at the EMF; model | at least 0.32 | 3.4186 | V | ff_hot flo=470000000.0 | 3.4186 | 4.0723 | met on the schematic |
 | supply current at 1.8 V, 27 C, 698 MHz, load quad excluded; transistors | at most 12 | 3.3685 | mA | tt flo=698000000.0 | 3.3685 | 3.3685 | met on the schematic |
-| stretch: rejection at 3 MHz offset, typical | at least 7 | 5.6684 | dB | tt flo=698000000.0 | 5.6684 | 6.3967 | missed on the schematic (stretch) |
+| stretch: rejection at 3 MHz offset, typical | at least 7 | 5.6706 | dB | tt flo=698000000.0 | 5.6706 | 6.3972 | missed on the schematic (stretch) |
 | stretch: noise figure over 1 kOhm, an estimate from .noise through the model | at most 6 | 4.6413 | dB | ss_cold flo=470000000.0 | 3.7116 | 4.6413 | met on the schematic (stretch) |
 | model against the extracted transistors on 3 MHz rejection, parameters from the same corner | at most 1 | 0.8358 | dB | tt flo=698000000.0 | 0.1896 | 0.8358 | met on the schematic |
 | phase margin of the Gm's self-bias loop | at least 60 | 74.11 | deg | ss_cold | 74.11 | 86.67 | met on the schematic |
@@ -65,7 +61,7 @@ missed and stand in `signoff/pending`.
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.129 | ns | tt | 0.129 | 0.129 | met |
 | quad-node capacitance per side with every switch off: switches, Gm, test gates, bias and wiring | at most 70 | 67.747 | fF | ss_cold flo=698000000.0 | 42.65 | 67.747 | met on the schematic |
 | smallest gap between adjacent switch gates at Vth, whole filter; negative is an overlap | at least 0 | -52.91 | ps | ff_hot flo=470000000.0 | -52.91 | -37.535 | missed on the schematic |
-| largest gap between adjacent switch gates at Vth, whole filter | at most 10 |  | ps |  |  |  | not measured |
+| largest gap between adjacent switch gates at Vth, whole filter | at most 10 | -22.088 | ps | ss_cold flo=698000000.0 | -43.707 | -22.088 | met on the schematic |
 | slivers and missing pulses on the switch gates over the filter window | at most 0 | 0 |  | tt flo=470000000.0 | 0 | 0 | met on the schematic |
 | swing of ck and ckb, the lower, as a share of vdd, from a 2xLO sine of 0.2 V peak a side | at least 90 | 102.88 | % | ff_hot amp=0.2 flo=470000000.0 | 102.88 | 109.96 | met on the schematic |
 | slivers and missing pulses on the switch gates from a 2xLO sine of 0.2 V peak a side | at most 0 | 0 |  | tt amp=0.2 flo=470000000.0 | 0 | 0 | met on the schematic |
@@ -77,47 +73,53 @@ same run (code 2 at both band edges, C_BB of 56 units):
 
 | Corner, MHz | Width, MHz | Margin on 1.4 MHz | Rejection, dB | Margin on 5 dB | Gain, dB |
 |---|---|---|---|---|---|
-| tt, 470 | 1.533 | +9.5% | 6.40 | +1.40 | 12.16 |
-| tt, 698 | 1.764 | +26.0% | 5.67 | +0.67 | 10.81 |
-| ss_cold, 470 | 1.527 | +9.1% | 6.60 | +1.60 | 10.08 |
-| ss_cold, 698 | 1.534 | +9.6% | 6.52 | +1.52 | 9.39 |
-| ff_hot, 470 | 1.786 | +27.5% | 5.42 | +0.42 | 11.98 |
-| ff_hot, 698 | 1.834 | +31.0% | 5.23 | +0.23 | 11.43 |
+| tt, 470 | 1.535 | +9.6% | 6.40 | +1.40 | 12.16 |
+| tt, 698 | 1.765 | +26.0% | 5.67 | +0.67 | 10.81 |
+| ss_cold, 470 | 1.529 | +9.2% | 6.60 | +1.60 | 10.08 |
+| ss_cold, 698 | 1.535 | +9.6% | 6.52 | +1.52 | 9.38 |
+| ff_hot, 470 | 1.786 | +27.6% | 5.43 | +0.43 | 11.98 |
+| ff_hot, 698 | 1.835 | +31.1% | 5.23 | +0.23 | 11.43 |
 
 The project's targets are 5% of width and 0.4 dB of rejection at each of these. The width target is
-met everywhere, with 9.1% at the narrowest point (ss_cold, 470 MHz). The rejection target is met at
-470 MHz and missed at ff_hot, 698 MHz by 0.17 dB. C_BB now sits on the wide side of the window, and
-the note "Selectivity margin from the switch on-time at ss_cold" gives the three attempts and the
-next step. The centre gain at ss_cold fell by about 2 dB, because the gates now overlap at Vth at
-every corner and share charge between adjacent baseband capacitors, and it keeps 1.39 dB over the
-gain row. The model agrees with the transistors on the rejection within 0.84 dB (tt, 698 MHz),
-against 0.21 dB before the change, so its half-way switch edges model the larger overlap less well.
+met everywhere, with 9.2% at the narrowest point (ss_cold, 470 MHz). The rejection target is met at
+470 MHz and missed at ff_hot, 698 MHz by 0.17 dB (note "Selectivity margin from the switch on-time
+at ss_cold"). The figures depend on where ngspice places its timepoints on the switch-gate edges:
+the same filter deck with a looser or a tighter truncation check moved the width at ss_cold,
+698 MHz by about 3.5% and the rejection at ff_hot, 698 MHz by up to 0.12 dB, with every row still
+met (note "Loose truncation control moved the filter's figures"). The centre gain at ss_cold keeps
+1.38 dB over the gain row. The model agrees with the transistors on the rejection within 0.84 dB
+(tt, 698 MHz).
 
-Minutes of each simulation in that run, one thread a simulation with up to eight at a time on 8
-cores (from each run folder's command file to its last file):
+### Sign-off cost
 
-| Bench | Runs | Minutes a run | Minutes in all |
-|---|---|---|---|
-| filter | 11 | 30.8 to 36.2 | 377 |
-| blocker | 6 | 27.8 to 35.7 | 184 |
-| agreement | 6 | 18.8 to 22.1 | 120 |
-| lochain | 36 | 0.8 to 1.6 | 46 |
-| startup | 3 | 6.7 to 10.5 | 26 |
-| model | 6 | 2.2 to 2.8 | 15 |
-| flow | 1 | 4.1 | 4 |
-| testmux | 13 | 0.3 | 4 |
-| stability, cquad, sequencer | 10 | under 0.1 | 0.2 |
+Nearly all of the sign-off's CPU time is transient of the whole filter, so each whole-filter bench
+prints the microseconds it simulated (sim_us). Minutes of each simulation in the run of 4b348c9,
+one thread a simulation with up to eight at a time on 8 cores, from each run folder's command file
+to its last file:
 
-The whole `.ci/run` took 107 minutes on 8 cores and 719 CPU minutes (user and system time of the
-run), against an aim of 30 minutes and 240 CPU minutes and a limit of 40 minutes. Neither the aim nor
-the limit is met. The filter bench reads 41,200 to 44,700 timepoints a microsecond, against 41,900
-to 42,300 before the change, so the faster gate edges did not add timepoints. Two things make each
-run slower. The same 0.15 us of the filter deck at ss_cold, 698 MHz took 63 CPU seconds on the tree
-of 38641a8 and 84 on this one, run side by side on this machine, and the Gm's extraction alone
-accounts for 8% of the new figure (77 against 71 seconds with the Gm's schematic at tt). The rest
-is the machine: the tree of 38641a8 itself runs at about 7 CPU minutes a microsecond here today,
-against about 3.5 in its own CI run. The filter and blocker runs came within 4 minutes of their
-40-minute limit.
+| Bench | Runs | Microseconds a run | Minutes a run | Microseconds in all | Minutes in all |
+|---|---|---|---|---|---|
+| filter | 6 | 3.2 | 9.4 to 11.1 | 19.2 | 61.0 |
+| filter, mismatch samples | 5 | 1.87 | 6.1 to 7.1 | 9.3 | 32.5 |
+| blocker | 6 | 3.12 | 8.1 to 10.0 | 18.7 | 54.7 |
+| agreement | 6 | 1.67 | 5.5 to 6.5 | 10.0 | 35.0 |
+| startup | 3 | 0.75 | 1.4 to 2.3 | 2.3 | 5.8 |
+| lochain | 36 | | 0.2 to 0.3 | | 9.9 |
+| model | 6 | | 0.8 to 1.0 | | 5.4 |
+| flow | 1 | | 1.2 | | 1.2 |
+| testmux | 13 | | 0.1 | | 1.3 |
+| stability, cquad, sequencer | 10 | | under 0.1 | | 0.2 |
+| all | | | | 59.5 | 207 |
+
+The whole `.ci/run` took 29.6 minutes on 8 cores and 214 CPU minutes (user and system time of the
+run), with the planted faults, the four drawn blocks' own configurations and the test suite. The
+filter ran at 3.18 CPU minutes a simulated microsecond, the machine's rate that day. Scaled to the
+slowest rate seen on this project's machines, 11.5 CPU minutes a microsecond, the same run would take
+about 107 minutes and 776 CPU minutes, and its longest filter run about 40 minutes, which is the
+filter bench's time-out. The budget (every run within half its bench's minutes, the whole run within
+80 minutes and 560 CPU minutes) is not met, and stands in `signoff/pending` as signoff_cost. The
+levers taken, their side-by-side comparisons and what is left are in the note "Sign-off cost". The
+tree of 84ec99a simulated 68.4 us of whole filter in its CI run, against 59.5 us now.
 
 ## Blocks
 
@@ -220,7 +222,7 @@ Yosys or the PDK is not there. Only a run whose last line is `SIGNOFF PASS` is s
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists and layouts and runs the filter bench at typical, 470 and 698 MHz, printing each row; it ends with signoff sim's status, which is non-zero while rows are missed there (today lo_overlap and the stretch rejection) |
-| `make test` | the test suite, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | the test suite, then `signoff run` on every configuration in `signoff/` (the drawn blocks' beside the whole filter's, one core each), then prints `signoff/pending` |
 | `make ip` | `build/ip/ketnpathfilter.spice`, the whole IP in one file for a receiver netlist |
 | `make flow` | the sequencer through the stock OpenROAD flow, results in `build/flow` |
 | `make midband` | the filter at 584 MHz at the three corners, recorded once and not in CI |

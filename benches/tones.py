@@ -11,6 +11,7 @@ FILTER_SETTLE = 0.6e-6
 FILTER_WINDOW = 1.0e-6
 SAMPLE_WINDOW = 1 / 3.0e6
 BLOCKER_SETTLE = 0.7e-6
+ALONE_SETTLE = 0.6e-6
 BLOCKER_WINDOW = 1 / 3.0e6
 OFFSETS = (1.0e6, 2.0e6, 3.0e6)
 REJECTION_OFFSET = 3.0e6
@@ -20,7 +21,7 @@ ONE_DB = 10 ** 0.1
 # Output left on the window's empty bins within RESIDUAL_SPAN of the LO, the rms of a bin as a share
 # of the centre tone's output. A start-up that has not died away, or a tone that is not a whole
 # number of periods in the window, spreads over these bins and over the tones' own. The transistor
-# runs leave a floor of up to 0.11% a bin in the 1 us window.
+# runs leave a floor of up to 0.11% a bin in the 1 us window and 0.14% in one 3 MHz cycle.
 RESIDUAL_SPAN = 9.0e6
 RESIDUAL_BOUND = 0.005
 
@@ -259,7 +260,7 @@ def image_ratio(samples, flo, offset):
 
 def blocker_figures(alone, above, below, flo):
     """Centre gain drop with the blocker above and below, the worse side."""
-    gains = [abs(gain(window(alone, BLOCKER_SETTLE, BLOCKER_WINDOW), flo))]
+    gains = [abs(gain(window(alone, ALONE_SETTLE, BLOCKER_WINDOW), flo))]
     gains += [abs(gain(window(run, BLOCKER_SETTLE, BLOCKER_WINDOW), flo, [flo + side * BLOCKER_OFFSET]))
               for run, side in ((above, 1), (below, -1))]
     drops = [20 * math.log10(gains[0] / blocked) for blocked in gains[1:]]

@@ -172,8 +172,9 @@ The table is ``build/signoff/ketnpathfilter/spec/table.md`` of the run of ``.ci/
 4b348c9, in a fresh clone with an empty HOME, with its margins added. That run ended with exit 0
 and SIGNOFF OPEN, with rows lo_overlap and lo_overlap_mismatch in the pending list (README, section
 "Results"). The filter's figures move with where ngspice places its timepoints on the switch-gate
-edges, by about 3.5% of width and up to 0.12 dB of rejection at the binding points (note "Loose
-truncation control moved the filter's figures"). Every transistor figure simulates the quad, the MIM array,
+edges. Finer step settings read the width at ss_cold, 698 MHz about 3% narrower (1.483 to
+1.489 MHz) and the rejection at ff_hot, 698 MHz between 5.18 and 5.28 dB, every row still met (note
+"Loose truncation control moved the filter's figures"). Every transistor figure simulates the quad, the MIM array,
 the test mux and the Gm from their C-only extraction, and the LO chain from its schematics (signoff calls these figures "on the
 schematic"). Rows at 470 and 698 MHz hold at both band edges and at tt, ss_cold and ff_hot unless the
 row says otherwise. A margin is the distance from the limit, positive where the row is met.

@@ -283,9 +283,12 @@ and the signed figures from the CI run named in the README.
      - can hide a failing row
      - The cap stays at 25 ps. The truncation control moves the figures too: trtol 20 put every
        step on the cap and took 20% fewer iterations, but moved the width by -3.6% and the gap by
-       5.3 ps at ss_cold, 698 MHz, so it was not taken (note "Loose truncation control moved the
-       filter's figures")
-     - the side-by-side filter runs at the six corner and band-edge points in that note
+       5.3 ps at ss_cold, 698 MHz, so it was not taken. Finer settings (trtol 3 and 1, a 12.5 ps
+       cap) showed that the CI's own setting reads the width at ss_cold, 698 MHz about 3% wide and
+       the overlap at ff_hot about 9 ps large, every row still met; the finer settings cost about
+       twice the timepoints and are not in CI (note "Loose truncation control moved the filter's
+       figures")
+     - the side-by-side filter runs in that note; pending row step_convergence
    * - 26
      - A least-squares fit over 0.5 us leaks every tone that it does not fit, and a start-up ring
        weighs more in a shorter frame.

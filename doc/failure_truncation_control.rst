@@ -68,38 +68,119 @@ rise and fall in 33 to 38 ps, and with trtol 20 each edge gets one or two 25 ps 
 that adjacent baseband capacitors share while two gates overlap at Vth then depends on where the
 steps fall, and the centre gain, the width and the gaps move with it, in no fixed direction.
 
-A tighter check moved them as well. The filter at ss_cold and ff_hot, 698 MHz with trtol 3, in a
-copy of the project, took 51,800 and 66,100 timepoints a microsecond and read:
+Tighter settings moved them as well. The filter at ss_cold and ff_hot, 698 MHz was run in copies of
+the project with a tighter check (trtol 3 and 1) and with the step cap halved to 12.5 ps:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, MHz
-     - trtol
+     - trtol, cap
+     - Timepoints a us
      - Width, MHz
      - Rejection, dB
      - Gain, dB
      - Smallest gap, ps
    * - ss_cold, 698
-     - 3, 7, 20
-     - 1.4832, 1.5348, 1.4790
-     - 6.671, 6.521, 6.699
-     - 9.563, 9.384, 9.615
-     - -34.38, -37.54, -32.25
+     - 7, 25 ps (CI)
+     - 41,800
+     - 1.5348
+     - 6.521
+     - 9.384
+     - -37.5
+   * - ss_cold, 698
+     - 20, 25 ps
+     - 40,000
+     - 1.4790
+     - 6.699
+     - 9.615
+     - -32.2
+   * - ss_cold, 698
+     - 3, 25 ps
+     - 51,800
+     - 1.4832
+     - 6.671
+     - 9.563
+     - -34.4
+   * - ss_cold, 698
+     - 1, 25 ps
+     - 80,700
+     - 1.4826
+     - 6.684
+     - 9.559
+     - -33.2
+   * - ss_cold, 698
+     - 7, 12.5 ps
+     - 80,000
+     - 1.4890
+     - 6.680
+     - 9.559
+     - -31.8
+   * - ss_cold, 698
+     - 3, 12.5 ps
+     - 80,200
+     - 1.4852
+     - 6.688
+     - 9.577
+     - -31.8
    * - ff_hot, 698
-     - 3, 7, 20
-     - 1.8413, 1.8347, 1.8723
-     - 5.184, 5.230, 5.109
-     - 11.389, 11.430, 11.271
-     - -46.54, -47.23, -47.29
+     - 7, 25 ps (CI)
+     - 44,500
+     - 1.8347
+     - 5.230
+     - 11.430
+     - -47.2
+   * - ff_hot, 698
+     - 20, 25 ps
+     - 40,000
+     - 1.8723
+     - 5.109
+     - 11.271
+     - -47.3
+   * - ff_hot, 698
+     - 3, 25 ps
+     - 66,100
+     - 1.8413
+     - 5.184
+     - 11.389
+     - -46.5
+   * - ff_hot, 698
+     - 1, 25 ps
+     - 114,200
+     - 1.8209
+     - 5.260
+     - 11.524
+     - -42.2
+   * - ff_hot, 698
+     - 7, 12.5 ps
+     - 80,200
+     - 1.8286
+     - 5.226
+     - 11.405
+     - -38.2
+   * - ff_hot, 698
+     - 3, 12.5 ps
+     - 85,200
+     - 1.8002
+     - 5.275
+     - 11.490
+     - -37.7
 
-The default (7) is not the middle of the three, so step placement alone moves the binding width by
-about 3.5% and the binding rejection by up to 0.12 dB. Every row still holds in all three (width
-1.479 MHz at worst, rejection 5.109 dB at worst), but the comparison's own bounds of 0.02 dB and
-0.3% are finer than the filter bench resolves.
+At ss_cold every finer setting agrees within 0.5% of width and 0.02 dB, about 1.485 MHz and
+6.68 dB, and the CI's own setting reads the width 3.3% wide and the gain 0.18 dB low. At ff_hot the
+finer settings still spread by 2.3% of width and 0.09 dB, and the overlap at Vth reads about 9 ps
+smaller with the 12.5 ps cap, where each 33 ps gate edge gets more than one step. Every row holds in
+every run (width 1.479 MHz and rejection 5.109 dB at worst), but the CI's figures carry an error of
+about 3% of width, 0.1 dB of rejection and up to 10 ps of gap, and the comparison's own bounds of
+0.02 dB and 0.3% are finer than the filter bench resolves.
 
 Fix
 ---
 
 trtol stays at its default and the lever was not taken. A cheaper timepoint has to come from fewer
 transistors evaluated at each iteration, not from a looser solver.
+
+The CI keeps its 25 ps cap and default check, because the finer settings take about twice the
+timepoints. The width at ss_cold, the binding width, is therefore read about 3% wide: its margin is
+about 6% where the CI run reads 9.6%, against the project's target of 5%. The error stands in the
+pending list as step_convergence until the cost of a timepoint allows the finer setting in CI.

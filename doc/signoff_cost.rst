@@ -32,9 +32,9 @@ machines of this project, and the budget is judged at 11.5.
    * - blocker
      - 6
      - 3.12
-     - 3.12
+     - 3.0
      - 18.7
-     - 18.7
+     - 18.0
    * - agreement
      - 6
      - 1.67
@@ -52,7 +52,7 @@ machines of this project, and the budget is judged at 11.5.
      -
      -
      - 68.4
-     - 59.5
+     - 58.8
 
 "Before" is the tree of bec1dd6. The levers below were compared with that tree's filter runs at tt,
 ss_cold and ff_hot at both band edges (``signoff sim signoff/ketnpathfilter.toml filter --corner
@@ -166,6 +166,41 @@ Every point is within 0.02 dB, and the lever was taken. The better side moves mo
 0.036 dB (ss_cold, 470 MHz, 6.777 against 6.741 dB), because it is read from a third of the time.
 The short form reads no width, and the gates' gaps are not printed from it.
 
+The blocker's centre alone at 0.6 us
+------------------------------------
+
+The blocker bench's centre-alone transient carries no blocker and so no blocker ring, and it now
+settles for 0.6 us like the filter's tones, which saves 0.11 us a blocker run. The blocked
+transients keep their 0.7 us. The comparison reads the blocker runs of the CI run of 4b348c9, whose
+blocker deck is that of bec1dd6, with the centre-alone window starting at 0.7 and at 0.6 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, MHz
+     - Gain drop, dB, 0.7 us
+     - Gain drop, dB, 0.6 us
+   * - tt, 470
+     - 0.1099
+     - 0.1012
+   * - tt, 698
+     - 0.0508
+     - 0.0444
+   * - ss_cold, 470
+     - 0.0457
+     - 0.0459
+   * - ss_cold, 698
+     - 0.2996
+     - 0.2952
+   * - ff_hot, 470
+     - 0.1064
+     - 0.1045
+   * - ff_hot, 698
+     - 0.0881
+     - 0.0831
+
+The largest move is 0.009 dB (tt, 470 MHz), and the lever was taken.
+
 Packing
 -------
 
@@ -177,8 +212,6 @@ Levers not taken
 
 - A looser truncation check (trtol 20) took 20% fewer iterations and moved the width by up to
   3.6%, so it was not taken (note "Loose truncation control moved the filter's figures").
-- The blocker's centre-alone transient needs only 0.6 us of settling, which would save 0.11 us a
-  run. It was not compared, and not taken.
 - Runs that repeat each other across benches. The blocker's centre-alone run repeats the filter's
   centre gain and the agreement's transient repeats the filter's rejection, but signoff judges each
   locked row on the runs of the bench that its figure names (blocker.gain_drop_db,
@@ -190,9 +223,39 @@ Levers not taken
 What is left
 ------------
 
-The levers taken cut 8.9 us of the 68.4. At 11.5 CPU minutes a microsecond the rest is about 685
+The levers taken cut 9.6 us of the 68.4. At 11.5 CPU minutes a microsecond the rest is about 676
 CPU minutes of whole filter, against 560 for the whole CI, and a filter run of 3.2 us is about
-37 minutes, against half of its 40. The budget is not met. The lever that can reach it is the cost
-of a timepoint: 271 of the 399 transistors evaluated at each iteration are in the LO chain, so a
-leaner LO chain with the same timing and every LO row, or bench merging that signoff allows, is the
-next step.
+37 minutes, against half of its 40. The budget is not met.
+
+The lever that can reach it is the cost of a timepoint. Copies of a 0.15 us piece of the filter deck
+at tt, 698 MHz, each with one part of the LO chain replaced by an ideal stand-in for the
+measurement alone, were run side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Piece
+     - CPU seconds
+     - Iterations
+   * - the whole filter deck
+     - 50.8
+     - 42,414
+   * - both delay muxes replaced by voltage followers
+     - 34.3
+     - 39,255
+   * - both replicas replaced by voltage followers
+     - 44.1
+     - 40,157
+
+In a second pair, the LO chain replaced by ideal 25% pulses into the quad's drivers took 20.0 CPU
+seconds against 37.5 for the whole deck, at 1.46 times the iterations, so the LO chain is about
+two thirds of the cost of an iteration, and the two delay muxes about a third. Every path's first
+stage of a delay mux sees the clock, selected or not, so each clock edge evaluates six first stages
+in each mux where one is used. A delay mux that loads one first stage through the code, with the
+same steps, is the next step. It changes the LO chain's architecture, so it needs its own review.
+
+Such a change cannot pass this note's comparison as the comparison stands. Where ngspice places its
+timepoints on the switch-gate edges moves the width by about 3.5% and the rejection by up to
+0.12 dB (note "Loose truncation control moved the filter's figures"), and any change to the gate
+waveforms moves those timepoints. The bounds of 0.02 dB and 0.3% of width hold only for levers that
+leave the waveforms alone, as the three taken here do.

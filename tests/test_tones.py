@@ -170,6 +170,17 @@ def test_blocker_drop_worse_side_both_orders():
     assert below_worse["gain_drop_upper_db"] < below_worse["gain_drop_lower_db"]
 
 
+def test_blocker_reads_a_centre_alone_run_that_ends_early():
+    # the centre-alone run stops 0.1 us before the blocked ones, its window starting at 0.6 us
+    alone_stop = tones.ALONE_SETTLE + tones.BLOCKER_WINDOW + 2 * STEP
+    alone = synthesize(lambda offset: 3.0, (0,), stop=alone_stop)
+    blocked = synthesize(lambda offset: 2.7, (0,), stop=BLOCKER_STOP)
+    figures = tones.blocker_figures(alone, blocked, blocked, FLO)
+    assert figures["gain_drop_db"] == pytest.approx(20 * math.log10(3.0 / 2.7), abs=1e-6)
+    with pytest.raises(tones.MeasureError):
+        tones.blocker_figures(alone, alone, blocked, FLO)
+
+
 def test_short_run_fails():
     short = synthesize(lambda offset: 1.0, (0,), stop=BLOCKER_STOP - 0.1e-6)
     with pytest.raises(tones.MeasureError):

@@ -83,10 +83,12 @@ same run (code 2 at both band edges, C_BB of 56 units):
 The project's targets are 5% of width and 0.4 dB of rejection at each of these. The width target is
 met everywhere, with 9.2% at the narrowest point (ss_cold, 470 MHz). The rejection target is met at
 470 MHz and missed at ff_hot, 698 MHz by 0.17 dB (note "Selectivity margin from the switch on-time
-at ss_cold"). The figures depend on where ngspice places its timepoints on the switch-gate edges:
-the same filter deck with a looser or a tighter truncation check moved the width at ss_cold,
-698 MHz by about 3.5% and the rejection at ff_hot, 698 MHz by up to 0.12 dB, with every row still
-met (note "Loose truncation control moved the filter's figures"). The centre gain at ss_cold keeps
+at ss_cold"). The figures depend on where ngspice places its timepoints on the switch-gate edges.
+With a tighter truncation check or a 12.5 ps step cap, the width at ss_cold, 698 MHz reads 1.483 to
+1.489 MHz, so the CI's setting reads it about 3% wide and its true margin is about 6%. At ff_hot,
+698 MHz the finer settings read the rejection 5.18 to 5.28 dB and the overlap at Vth up to 9 ps
+smaller. Every row holds in every such run (note "Loose truncation control moved the filter's
+figures", and `signoff/pending`, step_convergence). The centre gain at ss_cold keeps
 1.38 dB over the gain row. The model agrees with the transistors on the rejection within 0.84 dB
 (tt, 698 MHz).
 

@@ -160,8 +160,43 @@ The width at ss_hot_low now holds at both band edges, 3.5% over the row at 470 M
 698 MHz, so the miss of 38641a8 is gone. The project's 5% width target is not reached at
 ss_hot_low, 470 MHz.
 
-The two runs at ff_cold_high started at the same time and had not finished when the session
-ended. After 40 CPU minutes the one at 470 MHz had written its first transient only, and the one at
-698 MHz none, so the rejection at that crossing is not known for this design. It stands in the
-pending list under its own key until it is run again. The short benches were not run at the
-crossings for this design either.
+The two runs at ff_cold_high of 84ec99a had not finished when that session ended. Both
+crossings were run again on the tree of d34753b, whose filter window starts at 0.6 us, with
+``signoff sim benches/crossings.toml filter --corner ff_cold_high,ss_hot_low --at
+flo=470e6,698e6 --samples 0``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing, MHz
+     - Gain, dB
+     - Width, MHz (at least 1.4)
+     - Rejection, dB (at least 5)
+     - Gap at Vth, ps
+   * - ss_hot_low, 470
+     - 10.27
+     - 1.451
+     - 6.59
+     - -56.6 to -46.3
+   * - ss_hot_low, 698
+     - 9.47
+     - 1.490
+     - 6.38
+     - -48.8 to -39.6
+   * - ff_cold_high, 470
+     - 13.17
+     - 1.716
+     - 5.82
+     - -30.4 to -11.0
+   * - ff_cold_high, 698
+     - 12.84
+     - 1.756
+     - 5.75
+     - -28.4 to -7.9
+
+Every row holds at both crossings. ff_cold_high is not the lowest rejection of the window, which
+stays at ff_hot, 698 MHz (5.23 dB in the CI run of 4b348c9): the cold devices and the high supply
+give the quad node less capacitance and the gates less overlap there. These runs were made at the
+CI's step settings, which read the width at ss_cold about 3% wide (note "Loose truncation control
+moved the filter's figures"), so the width at ss_hot_low, 470 MHz may sit near 1.41 MHz. The short
+benches were not run at the crossings for this design.

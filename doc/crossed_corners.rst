@@ -197,6 +197,7 @@ flo=470e6,698e6 --samples 0``:
 Every row holds at both crossings. ff_cold_high is not the lowest rejection of the window, which
 stays at ff_hot, 698 MHz (5.23 dB in the CI run of 4b348c9): the cold devices and the high supply
 give the quad node less capacitance and the gates less overlap there. These runs were made at the
-CI's step settings, which read the width at ss_cold about 3% wide (note "Loose truncation control
-moved the filter's figures"), so the width at ss_hot_low, 470 MHz may sit near 1.41 MHz. The short
+CI's step settings, which read the width at ss_cold, 698 MHz about 3% wide (note "Loose truncation
+control moved the filter's figures"). If the same error holds at ss_hot_low, 470 MHz, which was not
+run with the finer settings, its width is near 1.41 MHz. The short
 benches were not run at the crossings for this design.

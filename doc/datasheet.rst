@@ -156,7 +156,7 @@ LO.
      - 1.765
      - 5.67
 
-The figures at 470 and 698 MHz are the filter bench's in the CI run of 4b348c9, and those at
+The figures at 470 and 698 MHz are the filter bench's in the CI run of b28bb8f, and those at
 680 MHz come from ``signoff sim`` of the filter bench at ss_cold and ff_hot alone, on the tree of
 84ec99a, whose window started 0.1 us later (no tt run at 680 MHz). At 680 MHz both rows hold with code 2, and the rejection at ff_hot is
 0.02 dB below its figure at 698 MHz, so the band's interior is as tight as its upper edge. The earlier code table over the band, from ``make band`` with the model
@@ -169,7 +169,7 @@ Performance
 -----------
 
 The table is ``build/signoff/ketnpathfilter/spec/table.md`` of the run of ``.ci/run`` on commit
-4b348c9, in a fresh clone with an empty HOME, with its margins added. That run ended with exit 0
+b28bb8f, in a fresh clone with an empty HOME, with its margins added. That run ended with exit 0
 and SIGNOFF OPEN, with rows lo_overlap and lo_overlap_mismatch in the pending list (README, section
 "Results"). The filter's figures move with where ngspice places its timepoints on the switch-gate
 edges. Finer step settings read the width at ss_cold, 698 MHz about 3% narrower (1.483 to
@@ -227,9 +227,9 @@ row says otherwise. A margin is the distance from the limit, positive where the 
      - transistors (extracted core)
    * - gain drop under a 0.15 V peak differential blocker 3 MHz off; transistors, every corner
      - at most 1 dB
-     - 0.29964
+     - 0.29521
      - ss_cold flo=698000000.0
-     - +0.7 dB
+     - +0.705 dB
      - transistors (extracted core)
    * - held-on switch resistance through the test mux against direct, worst switch; transistors, every corner
      - at most 10 %

@@ -205,7 +205,9 @@ Packing
 -------
 
 ``make test`` runs the four drawn blocks' configurations beside the whole filter's, one core each,
-instead of after it, so their DRC, LVS and extraction no longer add to the wall time.
+instead of after it. They took 7 to 29 seconds each in the CI run of b28bb8f, so this saves well
+under a minute, and the spec runs of the whole filter were already packed: 231 run minutes in
+29 minutes on 8 cores in that run.
 
 Levers not taken
 ----------------

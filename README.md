@@ -23,7 +23,7 @@ phase on.
 ## Results
 
 The table below is `build/signoff/ketnpathfilter/spec/table.md` of one run of `.ci/run` on commit
-4b348c9, in a fresh clone with an empty HOME. Every transistor bench simulates the quad, the MIM
+b28bb8f, in a fresh clone with an empty HOME. Every transistor bench simulates the quad, the MIM
 array, the test mux and the Gm from their C-only extraction, and the LO chain from its schematic
 netlists, which is why signoff calls each figure "on the schematic". The model rows come from the
 harmonic-transfer model with parameters from block simulations at the same corner, and the logic
@@ -42,7 +42,7 @@ Gm, MIM array, quad and test mux ended in SIGNOFF PASS in their own configuratio
 | gain from source EMF to Gm output at the LO frequency, test mux off; transistors, every corner | at least 8 | 9.3842 | dB | ss_cold flo=698000000.0 | 9.3842 | 12.155 | met on the schematic |
 | width within 1 dB of centre gain; transistors, every corner | at least 1.4 | 1.5289 | MHz | ss_cold flo=470000000.0 | 1.5289 | 1.8347 | met on the schematic |
 | rejection at 3 MHz offset, worse side; extracted core, every corner | at least 5 | 5.2303 | dB | ff_hot flo=698000000.0 | 5.2303 | 6.6048 | met on the schematic |
-| gain drop under a 0.15 V peak differential blocker 3 MHz off; transistors, every corner | at most 1 | 0.29964 | dB | ss_cold flo=698000000.0 | 0.045713 | 0.29964 | met on the schematic |
+| gain drop under a 0.15 V peak differential blocker 3 MHz off; transistors, every corner | at most 1 | 0.29521 | dB | ss_cold flo=698000000.0 | 0.044381 | 0.29521 | met on the schematic |
 | held-on switch resistance through the test mux against direct, worst switch; transistors, every corner | at most 10 | 1.5925 | % | ff_hot | 1.501 | 1.5925 | met on the schematic |
 | held-on switch resistance through the test mux against direct, worst switch; mismatch run | at most 10 | 1.5814 | % | tt sample 6 | 1.503 | 1.5814 | met on the schematic |
 | IIP3 with tones 3 and 5.6 MHz off and IM3 at 400 kHz, peak per tone at the EMF; model | at least 0.32 | 3.4186 | V | ff_hot flo=470000000.0 | 3.4186 | 4.0723 | met on the schematic |
@@ -95,33 +95,36 @@ figures", and `signoff/pending`, step_convergence). The centre gain at ss_cold k
 ### Sign-off cost
 
 Nearly all of the sign-off's CPU time is transient of the whole filter, so each whole-filter bench
-prints the microseconds it simulated (sim_us). Minutes of each simulation in the run of 4b348c9,
+prints the microseconds it simulated (sim_us). Minutes of each simulation in the run of b28bb8f,
 one thread a simulation with up to eight at a time on 8 cores, from each run folder's command file
 to its last file:
 
 | Bench | Runs | Microseconds a run | Minutes a run | Microseconds in all | Minutes in all |
 |---|---|---|---|---|---|
-| filter | 6 | 3.2 | 9.4 to 11.1 | 19.2 | 61.0 |
-| filter, mismatch samples | 5 | 1.87 | 6.1 to 7.1 | 9.3 | 32.5 |
-| blocker | 6 | 3.12 | 8.1 to 10.0 | 18.7 | 54.7 |
-| agreement | 6 | 1.67 | 5.5 to 6.5 | 10.0 | 35.0 |
-| startup | 3 | 0.75 | 1.4 to 2.3 | 2.3 | 5.8 |
-| lochain | 36 | | 0.2 to 0.3 | | 9.9 |
-| model | 6 | | 0.8 to 1.0 | | 5.4 |
-| flow | 1 | | 1.2 | | 1.2 |
+| filter | 6 | 3.2 | 11.2 to 13.6 | 19.2 | 74.1 |
+| filter, mismatch samples | 5 | 1.87 | 6.8 to 8.1 | 9.3 | 37.9 |
+| blocker | 6 | 3.0 | 8.4 to 10.2 | 18.0 | 54.6 |
+| agreement | 6 | 1.67 | 5.5 to 6.4 | 10.0 | 35.7 |
+| startup | 3 | 0.75 | 1.8 to 2.6 | 2.3 | 7.0 |
+| lochain | 36 | | 0.3 to 0.5 | | 12.3 |
+| model | 6 | | 0.8 to 1.2 | | 5.9 |
+| flow | 1 | | 1.5 | | 1.5 |
 | testmux | 13 | | 0.1 | | 1.3 |
 | stability, cquad, sequencer | 10 | | under 0.1 | | 0.2 |
-| all | | | | 59.5 | 207 |
+| all | | | | 58.8 | 231 |
 
-The whole `.ci/run` took 29.6 minutes on 8 cores and 214 CPU minutes (user and system time of the
+The whole `.ci/run` took 32.4 minutes on 8 cores and 238 CPU minutes (user and system time of the
 run), with the planted faults, the four drawn blocks' own configurations and the test suite. The
-filter ran at 3.18 CPU minutes a simulated microsecond, the machine's rate that day. Scaled to the
-slowest rate seen on this project's machines, 11.5 CPU minutes a microsecond, the same run would take
-about 107 minutes and 776 CPU minutes, and its longest filter run about 40 minutes, which is the
-filter bench's time-out. The budget (every run within half its bench's minutes, the whole run within
-80 minutes and 560 CPU minutes) is not met, and stands in `signoff/pending` as signoff_cost. The
-levers taken, their side-by-side comparisons and what is left are in the note "Sign-off cost". The
-tree of 84ec99a simulated 68.4 us of whole filter in its CI run, against 59.5 us now.
+filter ran at 3.86 CPU minutes a simulated microsecond and 41,200 to 45,300 timepoints a
+microsecond. Scaled to the slowest rate seen on this project's machines, 11.5 CPU minutes a
+microsecond, the same run would take about 97 minutes and 708 CPU minutes, and its longest filter
+run about 41 minutes, past the filter bench's 40-minute time-out. The budget (every run within half
+its bench's minutes, the whole run within 80 minutes and 560 CPU minutes) is not met, and stands in
+`signoff/pending` as signoff_cost. The levers taken, their side-by-side comparisons and what is
+left are in the note "Sign-off cost". The tree of 84ec99a simulated 68.4 us of whole filter in its
+CI run, against 58.8 us now. The run of 4b348c9 on the same machine earlier that day, before the
+blocker's lever, took 29.6 minutes and 214 CPU minutes at 3.18 CPU minutes a microsecond, so the
+machine's own rate moved by a fifth between the two runs.
 
 ## Blocks
 

@@ -15,7 +15,6 @@ vt3 t3 0 sin(0 {amp} {flo + side*3.0e6} 0 0 0)
 * A sample feeds the rejection row alone, so it drops the 1 and 2 MHz tones and reads a window of
 * one 3 MHz cycle, which holds whole periods of every tone left and of its mirror.
 .param grid_amp = {mc_mm_switch > 0 ? 0 : amp}
-.csparam sample = {mc_mm_switch > 0 ? 1 : 0}
 .csparam stop = {mc_mm_switch > 0 ? 0.6u + 1u/3 + 50p : 1.6u + 50p}
 
 * 0.6 us to settle, then a 1 us window of whole periods; step capped at 25 ps

@@ -170,8 +170,8 @@ The blocker's centre alone at 0.6 us
 ------------------------------------
 
 The blocker bench's centre-alone transient carries no blocker and so no blocker ring, and it now
-settles for 0.6 us like the filter's tones, which saves 0.11 us a blocker run. The blocked
-transients keep their 0.7 us. The comparison reads the blocker runs of the CI run of 4b348c9, whose
+settles for 0.6 us like the filter's tones. The blocked transients keep their 0.7 us, and a
+blocker run is 3.0 us against 3.12. The comparison reads the blocker runs of the CI run of 4b348c9, whose
 blocker deck is that of bec1dd6, with the centre-alone window starting at 0.7 and at 0.6 us:
 
 .. list-table::

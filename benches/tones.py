@@ -64,17 +64,22 @@ def window(columns, start, length):
     return {name: values[first:first + count] for name, values in columns.items()}
 
 
+def phasors(time, values, frequencies):
+    """Complex amplitude of each tone given, all fitted together by least squares."""
+    columns = []
+    for tone in frequencies:
+        columns += [np.cos(2 * np.pi * tone * time), np.sin(2 * np.pi * tone * time)]
+    fitted, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return fitted[0::2] - 1j * fitted[1::2]
+
+
 def phasor(time, values, frequency, others=()):
     """Complex amplitude of one tone, fitted by least squares together with the other tones given.
 
     Over a window of whole periods of every tone this is the DFT. The blocker's window holds whole
     cycles of its offset but not of the LO, and the fit keeps the blocker's mirror out of the centre.
     """
-    columns = []
-    for tone in (frequency,) + tuple(others):
-        columns += [np.cos(2 * np.pi * tone * time), np.sin(2 * np.pi * tone * time)]
-    fitted, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
-    return fitted[0] - 1j * fitted[1]
+    return phasors(time, values, (frequency,) + tuple(others))[0]
 
 
 def gain(samples, frequency, others=()):
@@ -181,11 +186,7 @@ def residual(samples, flo, offsets):
     empty = [k for k in range(-count, count + 1) if k not in known]
     if not empty:
         raise MeasureError("the window leaves no empty bin near the LO")
-    columns = []
-    for k in range(-count, count + 1):
-        columns += [np.cos(2 * np.pi * (flo + k * grid) * time), np.sin(2 * np.pi * (flo + k * grid) * time)]
-    fitted, *_ = np.linalg.lstsq(np.column_stack(columns), samples["vout"], rcond=None)
-    amplitudes = np.hypot(fitted[0::2], fitted[1::2])
+    amplitudes = np.abs(phasors(time, samples["vout"], [flo + k * grid for k in range(-count, count + 1)]))
     share = math.sqrt(np.mean([amplitudes[k + count] ** 2 for k in empty])) / amplitudes[count]
     if share > RESIDUAL_BOUND:
         raise MeasureError(f"{100 * share:.2f}% of the centre output lies off the tones near the LO "

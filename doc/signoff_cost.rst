@@ -261,3 +261,75 @@ timepoints on the switch-gate edges moves the width by about 3.5% and the reject
 0.12 dB (note "Loose truncation control moved the filter's figures"), and any change to the gate
 waveforms moves those timepoints. The bounds of 0.02 dB and 0.3% of width hold only for levers that
 leave the waveforms alone, as the three taken here do.
+
+Newton tolerances and merged devices
+------------------------------------
+
+Copies of the same 0.15 us piece of the filter deck at tt, 698 MHz (tones on, code 2), one thread
+each, five run side by side on 8 cores, on the tree of 398de3a, with one option added to the deck's
+``.option`` line:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options added
+     - CPU seconds
+     - Iterations
+     - Timepoints
+   * - none
+     - 33.3
+     - 42,076
+     - 6,714
+   * - abstol=1e-10
+     - 39.3
+     - 42,026
+     - 6,719
+   * - vntol=1e-5
+     - 33.3
+     - 41,358
+     - 6,714
+   * - abstol=1e-10 vntol=1e-5
+     - 34.4
+     - 41,428
+     - 6,716
+   * - abstol=1e-9 chgtol=1e-15
+     - 52.2
+     - 71,421
+     - 12,539
+
+Looser Newton tolerances save no time: about 6.3 iterations a timepoint are taken whatever they are,
+and the largest abstol rejected more timepoints. None was taken, and no filter run was made with
+them.
+
+A census of the flattened filter deck (718 instances, 299 of them MIM units of the extracted array)
+found no two transistors of the LO chain with the same terminals and sizes except the two hold
+pfets of each phase gate, so merging parallel devices into one with a multiplier would take 4 of the
+266 LO-chain transistors. It was not done. The decoder's 44 transistors hold static levels: with
+them replaced by ideal sources in a measurement copy, the same piece took 28.7 CPU seconds against
+30.4 for the deck, run as a pair, so a static transistor costs about half of one that switches.
+
+What is out of reach
+--------------------
+
+A filter run is two transients of 1.6 us, one a side, because a tone above the LO and its twin below
+reach the same baseband frequency; each needs 0.6 us to settle and a window of whole periods of its
+1 MHz grid (finding 26). So 3.2 us is the least a filter run can simulate while its rows keep their
+meaning. At 11.5 CPU minutes a microsecond that is 36.8 minutes, against 20 (half of its 40).
+
+The cost split above bounds what a leaner LO chain can give. With the chain replaced by ideal
+pulses, the rest of the filter took 20.0 CPU seconds at 1.46 times the iterations, so it costs about
+37% of an iteration of today's deck, and the LO chain the other 63%. A filter run within 20 minutes
+at the slowest rate needs an iteration at 54% of today's cost, so the LO chain would have to cost
+less than about 17% of today's iteration, 27% of its own cost now. Removing both delay muxes
+entirely gave 68% (the piece with followers in their place). A delay mux that loads one first stage
+would leave that run at about 25 minutes at best, and the squarer, divider, replicas and phase gates would
+still have to lose about half of their cost. The whole CI's 560 CPU minutes need the whole filter
+at about 72% of today's cost (58.8 us, about 70 CPU minutes of the rest); the delay muxes alone are
+32%, so a lean delay mux can reach that total if it keeps almost none of their cost.
+
+Three attempts are recorded here: the levers taken above (68.4 us to 58.8 us), the step and
+truncation settings (note "Loose truncation control moved the filter's figures") and the Newton
+tolerances and device census of this section. The budget of a filter run is out of reach with the
+live LO chain as it is sized, and stays in the pending list as signoff_cost with these figures. The
+lean delay mux is the one lever left with a measured saving; it changes every gate waveform, so it
+cannot pass this note's comparison (the section before), and it is not built.

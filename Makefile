@@ -38,7 +38,7 @@ build/netlist/%.spice: cells/%.sch
 # drawn core: one script a block, GDS under build/gds
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py layout/cuts.py
+build/gds/%.gds: layout/%.py layout/kit.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/$*.py $@
 

@@ -3,20 +3,12 @@ import argparse
 
 import klayout.db as db
 
-from cuts import fit
+from kit import Pen, fit, merge_drawn
 from picture import write_png
 
 # Lengths are integer nm. The P half (xp, gp, hp, CCNP, CCPP, CXNP, CXPP, MDNP, RBP, RFP, RPP) is drawn
 # west of the axis and drawn again mirrored with the N names. The transistor rows, the tracks that
 # join their fingers and the bias devices are drawn once.
-
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
-    "met1_pin": (68, 16), "met2_pin": (69, 16), "met4_pin": (71, 16),
-}
 
 # Magic's metal3 to substrate (sky130A.tech), fF/um2 and fF/um
 MET3_AREA = 12.37e-3
@@ -89,68 +81,6 @@ MB_NTAP = (70200, 70610)
 RREF_LOW = 78500
 
 
-class Pen:
-    def __init__(self, cell, layout, mirrored=False):
-        self.cell = cell
-        self.layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-        self.trans = db.Trans(db.Trans.M90) if mirrored else db.Trans()
-
-    def box(self, layer, x0, y0, x1, y1):
-        box = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        self.cell.shapes(self.layer[layer]).insert(box.transformed(self.trans))
-
-    def pin(self, layer, name, x0, y0, x1, y1):
-        self.box(layer, x0, y0, x1, y1)
-        self.box(layer + "_pin", x0, y0, x1, y1)
-        centre = self.trans * db.Point((x0 + x1) // 2, (y0 + y1) // 2)
-        self.cell.shapes(self.layer[layer + "_pin"]).insert(db.Text(name, db.Trans(centre)))
-
-    def via1(self, x, y):
-        self.box("via1", x - 75, y - 75, x + 75, y + 75)
-        self.box("met1", x - 130, y - 160, x + 130, y + 160)
-        self.box("met2", x - 160, y - 130, x + 160, y + 130)
-
-    def via2(self, x, y):
-        self.box("via2", x - 100, y - 100, x + 100, y + 100)
-        self.box("met2", x - 185, y - 145, x + 185, y + 145)
-        self.box("met3", x - 185, y - 185, x + 185, y + 185)
-
-    def via3(self, x, y):
-        self.box("via3", x - 100, y - 100, x + 100, y + 100)
-        self.box("met3", x - 190, y - 190, x + 190, y + 190)
-        self.box("met4", x - 170, y - 170, x + 170, y + 170)
-
-    def gate_contact(self, x, y):
-        """Poly contact centred at (x, y) up to a met1 pad."""
-        self.box("licon", x - 85, y - 85, x + 85, y + 85)
-        self.box("npc", x - 185, y - 185, x + 185, y + 185)
-        self.box("li", x - 85, y - 170, x + 85, y + 170)
-        self.box("mcon", x - 85, y - 85, x + 85, y + 85)
-        self.box("met1", x - 130, y - 170, x + 130, y + 170)
-
-    def column(self, x, low, high):
-        """Contacted diffusion column with its met1 over the diffusion."""
-        licons = fit(low + MARGIN, high - MARGIN, 170, 170)
-        for y in licons:
-            self.box("licon", x - 85, y, x + 85, y + 170)
-        mcons = fit(low + MARGIN, high - MARGIN, 170, 190)
-        self.box("li", x - 85, min(licons[0] - 80, mcons[0]), x + 85, max(licons[-1] + 250, mcons[-1] + 170))
-        for y in mcons:
-            self.box("mcon", x - 85, y, x + 85, y + 170)
-        self.box("met1", x - 130, mcons[0] - 60, x + 130, mcons[-1] + 230)
-
-    def tap(self, kind, x0, x1, band):
-        low, high = band
-        self.box("tap", x0, low, x1, high)
-        self.box("psdm" if kind == "p" else "nsdm", x0 - 125, low - 125, x1 + 125, high + 125)
-        middle = (low + high) // 2
-        for x in fit(x0 + 120, x1 - 120, 170, 170):
-            self.box("licon", x, middle - 85, x + 170, middle + 85)
-        self.box("li", x0 + 40, middle - 85, x1 - 40, middle + 85)
-        for x in fit(x0 + 120, x1 - 120, 170, 190):
-            self.box("mcon", x, middle - 85, x + 170, middle + 85)
-
-
 # transistor rows
 
 def row_columns(units, gate):
@@ -173,7 +103,7 @@ def draw_row(pen, units, gate, band, bar, toward):
     for left in columns[:-1]:
         pen.box("poly", left + SD // 2, poly_low, left + SD // 2 + gate, poly_high)
     for x in columns:
-        pen.column(x, low, high)
+        pen.column(x, low, high, MARGIN)
     pad_y = (bar[0] + bar[1]) // 2
 
     # end dummies: bar outward from the end gate, contact over the end column, which is a source
@@ -208,9 +138,9 @@ def draw_core(pen):
         out = OUTP_TRACK if unit == "A" else OUTN_TRACK
         gate = GP_TRACK if unit == "A" else GN_TRACK
         pen.box("met1", x - 130, NFET_Y[1] - MARGIN - 100, x + 130, middle(out) + 160)
-        pen.via1(x, middle(out))
+        pen.via("via1", x, middle(out))
         pen.box("met1", x - 130, middle(gate) - 160, x + 130, middle(GATE_BAR_N))
-        pen.via1(x, middle(gate))
+        pen.via("via1", x, middle(gate))
     columns = row_columns(NFET_UNITS, NFET_L)
     pen.box("nsdm", columns[0] - SD // 2 - 125, NFET_Y[0] - 125, columns[-1] + SD // 2 + 125, NFET_Y[1] + 125)
 
@@ -225,19 +155,17 @@ def draw_core(pen):
         pen.box("met1", x - 130, middle(out) - 160, x + 130, PFET_Y[0] + MARGIN + 100)
         # where an nfet drain of the same output lies under this one, their met1 columns already join
         if not any(abs(x - other) < 300 and kind == unit for other, kind in n_drains.items()):
-            pen.via1(x, middle(out))
+            pen.via("via1", x, middle(out))
         pen.box("met1", x - 130, middle(GATE_BAR_P), x + 130, middle(gate) + 160)
-        pen.via1(x, middle(gate))
+        pen.via("via1", x, middle(gate))
     columns = row_columns(PFET_UNITS, PFET_L)
     edge = columns[-1] + SD // 2
     pen.box("psdm", -edge - 125, PFET_Y[0] - 125, edge + 125, PFET_Y[1] + 125)
     pen.box("nwell", -edge - 180, NWELL_Y[0], edge + 180, NWELL_Y[1])
 
     # taps and rails; the ptap rail reaches under the dummy nfets, the ntap rail the vdd straps
-    pen.tap("p", MDN_X, -MDN_X, PTAP)
-    pen.box("met1", MDN_X, PTAP[0], -MDN_X, PTAP[1])
-    pen.tap("n", -edge, edge, NTAP)
-    pen.box("met1", VDD_STRAP[0], NTAP[0], -VDD_STRAP[0], NTAP[1])
+    pen.tap("p", MDN_X, -MDN_X, PTAP, (MDN_X, -MDN_X))
+    pen.tap("n", -edge, edge, NTAP, (VDD_STRAP[0], -VDD_STRAP[0]))
 
     # gate and output tracks: each runs to its own side's devices and spans the row, so the two of
     # a pair have one length
@@ -361,9 +289,9 @@ def draw_half(pen, names):
         pad = row_columns(NFET_UNITS, NFET_L)[4]
         jump = GP_TRACK[0] - 300
         pen.box("met1", pad - 130, jump - 160, pad + 130, middle(GN_TRACK))
-        pen.via1(pad, jump)
+        pen.via("via1", pad, jump)
         pen.box("met2", x4 - 150, top_y, pad + 160, jump + 130)
-    pen.via1(x4, top_y)
+    pen.via("via1", x4, top_y)
 
     # own output down to the far end of R_F; it passes the far gate track (P) or the far output
     # track and the near gate track (N) in met1
@@ -371,14 +299,14 @@ def draw_half(pen, names):
     jog = PTAP[0] - 350
     pen.box("met2", OUT_DROP_X - 150, jog - 150, x1 + 150, jog + 150)
     pen.box("met2", x1 - 150, top_y, x1 + 150, jog)
-    pen.via1(x1, top_y)
+    pen.via("via1", x1, top_y)
     crossings = [GP_TRACK] if names["side"] == "p" else [OUTP_TRACK, GN_TRACK]
     upper = middle(own_out)
     for track in crossings:
         pen.box("met2", OUT_DROP_X - 150, track[1] + 300, OUT_DROP_X + 150, upper)
-        pen.via1(OUT_DROP_X, track[1] + 300)
+        pen.via("via1", OUT_DROP_X, track[1] + 300)
         pen.box("met1", OUT_DROP_X - 130, track[0] - 300, OUT_DROP_X + 130, track[1] + 300)
-        pen.via1(OUT_DROP_X, track[0] - 300)
+        pen.via("via1", OUT_DROP_X, track[0] - 300)
         upper = track[0] - 300
     pen.box("met2", OUT_DROP_X - 150, jog, OUT_DROP_X + 150, upper)
     pen.pin("met2", names["out"], OUT_DROP_X - 150, own_out[0], OUT_DROP_X + 150, own_out[1])
@@ -397,9 +325,9 @@ def draw_half(pen, names):
         pad = row_columns(PFET_UNITS, PFET_L)[8]
         jump = HP_TRACK[1] + 300
         pen.box("met1", pad - 130, middle(HN_TRACK), pad + 130, jump + 160)
-        pen.via1(pad, jump)
+        pen.via("via1", pad, jump)
         pen.box("met2", pad + 160, jump - 130, xp_ - 150, low_y)
-    pen.via1(xp_, low_y)
+    pen.via("via1", xp_, low_y)
     xd = up_heads["dummy"][0]
     for y in (low_y, high_y):
         pen.box("met1", VSS_STRAP[0], y - 200, xd, y + 200)
@@ -408,8 +336,8 @@ def draw_half(pen, names):
     # straps
     pen.box("met1", VSS_STRAP[0], bottom_y - 200, VSS_STRAP[1], RREF_LOW + RES_L["rref"] + 1000 + 200)
     pen.box("met2", VDD_STRAP[0], NTAP[0], VDD_STRAP[1], MB_NTAP[1])
-    pen.via1(middle(VDD_STRAP), middle(NTAP))
-    pen.via1(middle(VDD_STRAP), middle(MB_NTAP))
+    pen.via("via1", middle(VDD_STRAP), middle(NTAP))
+    pen.via("via1", middle(VDD_STRAP), middle(MB_NTAP))
 
     # dummy nfet: gate on the own gate, source and drain on the opposite output
     columns = [MDN_X + SD // 2 + i * (SD + DUMMY_L) for i in range(5)]
@@ -422,41 +350,41 @@ def draw_half(pen, names):
     pad = columns[-1]
     pen.gate_contact(pad, middle(bar))
     pen.box("met1", pad - 130, middle(own_gate_n) - 160, pad + 130, middle(bar))
-    pen.via1(pad, middle(own_gate_n))
+    pen.via("via1", pad, middle(own_gate_n))
     for x in columns:
-        pen.column(x, *MDN_Y)
+        pen.column(x, *MDN_Y, MARGIN)
         pen.box("met1", x - 130, MDN_Y[1] - MARGIN - 100, x + 130, middle(other_out) + 160)
-        pen.via1(x, middle(other_out))
+        pen.via("via1", x, middle(other_out))
 
     # cross capacitors: bottom plate on the opposite output through the spur, top plate on the own gate
     cxn = mim(pen, CX_EAST, middle(own_gate_n) - CXN_SIDE // 2, CXN_SIDE, "n")
     cxp = mim(pen, CX_EAST, middle(own_gate_p) - CXP_SIDE // 2, CXP_SIDE, "s")
     spur_low = cxn[3] + 300
     spur_high = cxp[1] - 300
-    pen.via2(SPUR_X, spur_low)
-    pen.via2(SPUR_X, spur_high)
+    pen.via("via2", SPUR_X, spur_low)
+    pen.via("via2", SPUR_X, spur_high)
     pen.box("met2", SPUR_X - 150, spur_low, SPUR_X + 150, spur_high)
     for cap, track in ((cxn, own_gate_n), (cxp, own_gate_p)):
         x = (cap[0] + cap[2]) // 2
         top_contact(pen, x, cap[1], cap[3])
         pen.box("met4", x, middle(track) - 200, ISLAND_X[0] + 400, middle(track) + 200)
         pen.box("met3", ISLAND_X[0], middle(track) - 200, ISLAND_X[1], middle(track) + 200)
-        pen.via3(ISLAND_X[0] + 250, middle(track))
-        pen.via2(ISLAND_X[1] - 250, middle(track))
+        pen.via("via3", ISLAND_X[0] + 250, middle(track))
+        pen.via("via2", ISLAND_X[1] - 250, middle(track))
 
     # coupling capacitors: bottom plates on the gates, top plates on the quad node
     for rows, track in ((CCN_Y, own_gate_n), (CCP_Y, own_gate_p)):
         cap = mim(pen, CC_EAST, rows[0], CC_SIDE, "e")
-        pen.via2(CC_EAST + 400, middle(track))
+        pen.via("via2", CC_EAST + 400, middle(track))
         top_contact(pen, XP_STRIP, cap[1], cap[3])
     pen.box("met4", XP_STRIP - 300, XP_BRANCH[0], XP_STRIP + 300, CCP_Y[1] - 300)
     xb = heads["rb"][0]
     pen.box("met4", XP_STRIP, XP_BRANCH[0], xb + 170, XP_BRANCH[1])
     y = middle(XP_BRANCH)
-    pen.via3(xb - 250, y)
+    pen.via("via3", xb - 250, y)
     pen.box("met3", xb - 500, y - 200, xb + 200, y + 200)
-    pen.via2(xb, y)
-    pen.via1(xb, y)
+    pen.via("via2", xb, y)
+    pen.via("via1", xb, y)
     pen.pin("met4", names["x"], XP_STRIP - 300, CCP_Y[1] - 1300, XP_STRIP + 300, CCP_Y[1] - 300)
 
 
@@ -473,20 +401,19 @@ def draw_bias(pen):
     pen.box("poly", -PFET_L // 2, MB_Y[0] - 130, PFET_L // 2, bar[1])
     pen.box("poly", -300, bar[0], 300, bar[1])
     source, drain = left + SD // 2, right - SD // 2
-    pen.column(source, *MB_Y)
-    pen.column(drain, *MB_Y)
+    pen.column(source, *MB_Y, MARGIN)
+    pen.column(drain, *MB_Y, MARGIN)
     pen.gate_contact(0, middle(bar))
     pen.box("met1", source - 130, MB_NTAP[0], source + 130, MB_Y[0] + MARGIN + 100)
     pen.box("met1", drain - 130, MB_Y[1] - MARGIN - 100, drain + 130, middle(bar) + 170)
     pen.box("met1", -130, middle(bar) - 170, drain + 130, middle(bar) + 170)
-    pen.tap("n", -700, 700, MB_NTAP)
-    pen.box("met1", VDD_STRAP[0], MB_NTAP[0], 700, MB_NTAP[1])
+    pen.tap("n", -700, 700, MB_NTAP, (VDD_STRAP[0], 700))
     pen.box("nwell", -1000, MB_NTAP[0] - 300, 1000, MB_Y[1] + 180)
 
     # vbp: MB down to the tops of R_P, and up to RREF
-    pen.via1(drain, middle(bar))
+    pen.via("via1", drain, middle(bar))
     pen.box("met2", drain - 150, high_y, drain + 150, middle(bar))
-    pen.via1(drain, high_y)
+    pen.via("via1", drain, high_y)
     heads = resistor(pen, 0, RREF_LOW, RES_L["rref"])
     pen.box("met1", -RES_W // 2, middle(bar), RES_W // 2, heads[0][1])
     pen.box("psdm", -RES_W // 2 - 110, RREF_LOW - 2210, RES_W // 2 + 110, RREF_LOW + RES_L["rref"] + 2210)
@@ -516,14 +443,9 @@ def main():
     cell = layout.create_cell("gm")
     draw_core(Pen(cell, layout))
     draw_half(Pen(cell, layout), {"side": "p", "x": "xp", "out": "outp"})
-    draw_half(Pen(cell, layout, mirrored=True), {"side": "n", "x": "xn", "out": "outn"})
+    draw_half(Pen(cell, layout, db.Trans(db.Trans.M90)), {"side": "n", "x": "xn", "out": "outn"})
     draw_bias(Pen(cell, layout))
-    for name, pair in LAYERS.items():
-        if not name.endswith("_pin"):
-            shapes = cell.shapes(layout.layer(*pair))
-            region = db.Region(shapes).merged()
-            shapes.clear()
-            shapes.insert(region)
+    merge_drawn(cell)
     for line in report():
         print(line)
     box = cell.dbbox()

@@ -1,10 +1,10 @@
 """Common-centroid array of the four baseband MIM capacitors, with its straps and strap resistance."""
-import math
 import os
 import re
 import sys
 from pathlib import Path
 
+from kit import LAYERS, cuts_along
 from picture import write_png
 
 # units per capacitor; must equal MF of every capacitor in cells/mimarray.sch
@@ -36,14 +36,6 @@ BUS_VIA3_PITCH = 1.2
 ARRAY_TO_BUS = 3.0   # bus met3 stays 1.2 um off the ring's bottom plates (capm.2b)
 PIN_STUB = 4.0       # trunk length below the last bus, where the pins sit
 
-# GDS layers of sky130
-LAYERS = {
-    "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "licon": (66, 44), "li": (67, 20),
-    "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
-    "capm": (89, 44), "met3_pin": (70, 16), "met5_pin": (72, 16),
-}
-
 
 def kit_resistances(tech=None):
     """Nominal sheet (Ohm/sq) and via (Ohm a cut) resistances from Magic's sky130A tech file."""
@@ -66,16 +58,6 @@ def kit_resistances(tech=None):
             raise ValueError(f"{tech}: no nominal resistance for {name}")
         values[name] = int(found.group(1)) / 1000.0
     return values
-
-
-def cuts_along(low, high, size, pitch):
-    """Positions of the lower edges of as many cuts as fit in [low, high], centred."""
-    count = int(math.floor((high - low - size) / pitch + 1e-9)) + 1
-    if count < 1:
-        return []
-    span = size + (count - 1) * pitch
-    start = low + (high - low - span) / 2
-    return [start + i * pitch for i in range(count)]
 
 
 # placement

@@ -5,19 +5,12 @@ import sys
 
 import klayout.db as db
 
-from cuts import fit
+from kit import Pen, fit, merge_drawn
 from picture import write_png
 
 # Lengths are integer nm. The upper half (drivers g0 and g3, heads, tracks, xp bar) is drawn once and again
 # turned 180 degrees about the row centre, where it becomes g1, g2 and xn. So xp and xn see the same wiring,
 # and each phase reaches its two switches with equal length.
-
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "met1_pin": (68, 16), "met2_pin": (69, 16),
-}
 
 # kit resistances (sky130A.tech, extract style ngspice): sheet in Ohm/sq, cuts in Ohm each
 SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047}
@@ -33,6 +26,7 @@ BLOCK_W = 5 * SD + 4 * GATE
 BLOCK_PITCH = BLOCK_W + 270   # diffusion space; the drivers above blocks 1 and 2 use the same pitch
 ROW_W = 3 * BLOCK_PITCH + BLOCK_W
 CENTRE = (ROW_W, SWITCH_W)    # the turn about the row centre is x -> ROW_W - x, y -> SWITCH_W - y
+TURN = db.Trans(db.Trans.R180, *CENTRE)
 
 # row columns: cuts kept 120 inside the diffusion so the head's li clears the column li
 ROW_MARGIN = 120
@@ -69,63 +63,6 @@ VDD_SPINE = (-2000, -1400)
 TOP_Y = PTAP_HIGH[1]
 
 
-class Pen:
-    def __init__(self, cell, layout, turned):
-        self.cell = cell
-        self.layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-        self.trans = db.Trans(db.Trans.R180, *CENTRE) if turned else db.Trans()
-
-    def box(self, layer, x0, y0, x1, y1):
-        self.cell.shapes(self.layer[layer]).insert(db.Box(x0, y0, x1, y1).transformed(self.trans))
-
-    def pin(self, layer, name, x0, y0, x1, y1):
-        self.box(layer, x0, y0, x1, y1)
-        self.box(layer + "_pin", x0, y0, x1, y1)
-        centre = self.trans * db.Point((x0 + x1) // 2, (y0 + y1) // 2)
-        self.cell.shapes(self.layer[layer + "_pin"]).insert(db.Text(name, db.Trans(centre)))
-
-    def column(self, x, low, high, margin, met1=None):
-        """Contacted diffusion column: licons, li, mcons and met1. Returns the mcon lower edges."""
-        licons = fit(low + margin, high - margin, 170, 170)
-        for y in licons:
-            self.box("licon", x - 85, y, x + 85, y + 170)
-        mcons = fit(low + margin, high - margin, 170, 190)
-        self.box("li", x - 85, min(licons[0] - 80, mcons[0]), x + 85, max(licons[-1] + 250, mcons[-1] + 170))
-        for y in mcons:
-            self.box("mcon", x - 85, y, x + 85, y + 170)
-        top, bottom = met1 or (mcons[0] - 60, mcons[-1] + 230)
-        half = ROW_MET1_HALF if met1 == ROW_MET1 else 130
-        self.box("met1", x - half, top, x + half, bottom)
-        return mcons
-
-    def via1(self, x, y):
-        self.box("via1", x - 75, y, x + 75, y + 150)
-
-    def via2(self, x, y):
-        self.box("via2", x - 100, y, x + 100, y + 200)
-
-    def gate_contact(self, x, y):
-        """Poly contact centred at (x, y) up to a met1 pad."""
-        self.box("licon", x - 85, y - 85, x + 85, y + 85)
-        self.box("npc", x - 185, y - 185, x + 185, y + 185)
-        self.box("li", x - 85, y - 170, x + 85, y + 170)
-        self.box("mcon", x - 85, y - 85, x + 85, y + 85)
-        self.box("met1", x - 130, y - 170, x + 130, y + 170)
-
-    def tap(self, kind, x0, x1, band, rail_x0, rail_x1):
-        low, high = band
-        implant = "psdm" if kind == "p" else "nsdm"
-        self.box("tap", x0, low, x1, high)
-        self.box(implant, x0 - 125, low - 125, x1 + 125, high + 125)
-        middle = (low + high) // 2
-        for x in fit(x0 + 120, x1 - 120, 170, 170):
-            self.box("licon", x, middle - 85, x + 170, middle + 85)
-        self.box("li", x0 + 40, middle - 85, x1 - 40, middle + 85)
-        for x in fit(x0 + 120, x1 - 120, 170, 190):
-            self.box("mcon", x, middle - 85, x + 170, middle + 85)
-        self.box("met1", rail_x0, low, rail_x1, high)
-
-
 def block_columns(block):
     left = block * BLOCK_PITCH
     return [left + SD // 2 + i * PITCH for i in range(5)]
@@ -146,7 +83,7 @@ def draw_row(pen):
             x = left + SD + finger * PITCH
             pen.box("poly", x, -130, x + GATE, SWITCH_W + 130)
         for x in block_columns(block):
-            mcons = pen.column(x, 0, SWITCH_W, ROW_MARGIN, ROW_MET1)
+            mcons = pen.column(x, 0, SWITCH_W, ROW_MARGIN, ROW_MET1, ROW_MET1_HALF)
     pen.box("nsdm", -125, -125, ROW_W + 125, SWITCH_W + 125)
     return mcons
 
@@ -191,18 +128,18 @@ def draw_driver(pen, centre, input_name, outward):
         else:
             pen.column(x, *FINAL_N, DRIVER_MARGIN, (n_mcons[0] - 60, p_mcons[-1] + 230))
             pen.column(x, *FINAL_P, DRIVER_MARGIN, (n_mcons[0] - 60, p_mcons[-1] + 230))
-            pen.via1(x, GK_BAR[0] + 85)
+            pen.cut("via1", x, GK_BAR[0] + 85)
     # implants reach past the half diffusion space so the two drivers share them
     pen.box("nsdm", left - 145, FINAL_N[0] - 125, left + width + 145, FINAL_N[1] + 125)
     pen.box("psdm", left - 145, FINAL_P[0] - 125, left + width + 145, FINAL_P[1] + 125)
     pen.box("met2", columns[1] - 160, GK_BAR[0], columns[3] + 160, GK_BAR[1])
-    pen.via1(centre, gap - 75)
+    pen.cut("via1", centre, gap - 75)
 
     # Contact the pfet fingers at their far end too, over the drain columns, and join the d line in met2.
     # Extraction gives poly no resistance, and 12 um fed from one end is 3.9 kOhm at 48.2 Ohm/sq.
     for x in (columns[1], columns[3]):
         pen.gate_contact(x, FINAL_P_STRAP)
-        pen.via1(x, FINAL_P_STRAP - 75)
+        pen.cut("via1", x, FINAL_P_STRAP - 75)
     pen.box("met2", columns[1] - 140, FINAL_P_STRAP - 160, columns[3] + 140, FINAL_P_STRAP + 160)
 
     # first stage: sources to the vdd rail below and the vss rail above, drain up the d line
@@ -218,8 +155,8 @@ def draw_driver(pen, centre, input_name, outward):
             pen.column(x, *FIRST_P, DRIVER_MARGIN)
             pen.column(x, *FIRST_N, DRIVER_MARGIN)
     d_low, d_high = p_mcons[-1] - 105, n_mcons[0] + 125
-    pen.via1(centre, d_low)
-    pen.via1(centre, d_high)
+    pen.cut("via1", centre, d_low)
+    pen.cut("via1", centre, d_high)
     pen.box("met2", centre - 140, gap - 160, centre + 140, d_high + 235)
     pen.box("nsdm", left - 125, FIRST_N[0] - 125, left + width + 125, FIRST_N[1] + 125)
     pen.box("psdm", left - 125, FIRST_P[0] - 125, left + width + 125, FIRST_P[1] + 125)
@@ -239,7 +176,7 @@ def draw_half(pen, names):
     for x in xs:
         pen.box("met1", x - 130, XP_BAR[0] - 40, x + 130, XP_BAR[1] + 40)
         for y in bar_via_rows(XP_BAR):
-            pen.via1(x, y)
+            pen.cut("via1", x, y)
 
     # baseband bar joining the three source columns of each block; the pin sits at its centre
     for block in range(4):
@@ -252,7 +189,7 @@ def draw_half(pen, names):
         for x in columns:
             pen.box("met1", x - 130, SWITCH_W // 2, x + 130, BB_BAR[1] + 40)
             for y in bar_via_rows(BB_BAR):
-                pen.via1(x, y)
+                pen.cut("via1", x, y)
 
     # heads and risers: g0 on the xp switch of block 0 and the xn switch of block 2 (track A),
     # g3 on the xn switch of block 1 and the xp switch of block 3 (track B)
@@ -261,11 +198,11 @@ def draw_half(pen, names):
         x = switch_centre(block, side)
         pen.box("poly", x - 295, HEAD_POLY[0], x + 295, HEAD_POLY[1])
         pen.gate_contact(x, sum(HEAD_CUT) // 2)
-        pen.via1(x, sum(HEAD_CUT) // 2 - 75)
+        pen.cut("via1", x, sum(HEAD_CUT) // 2 - 75)
         pen.box("met2", x - 185, HEAD_MET2[0], x + 185, HEAD_MET2[1])
         via = sum(track) // 2 - 100
         pen.box("met2", x - 140, HEAD_MET2[0], x + 140, via + 285)
-        pen.via2(x, via)
+        pen.cut("via2", x, via)
     for track, heads_on in ((TRACK_A, ((0, 0), (2, 1))), (TRACK_B, ((1, 1), (3, 0)))):
         ends = [switch_centre(*head) for head in heads_on]
         pen.box("met3", min(ends) - 200, track[0], max(ends) + 200, track[1])
@@ -275,16 +212,16 @@ def draw_half(pen, names):
                                          (2 * BLOCK_PITCH + BLOCK_W // 2, TRACK_B, names["inputs"][1], 1)):
         draw_driver(pen, centre, name, outward)
         via = sum(track) // 2 - 100
-        pen.via2(centre, via)
+        pen.cut("via2", centre, via)
         pen.box("met2", centre - 140, via - 85, centre + 140, GK_BAR[1])
 
     # wells and taps: one substrate tap band under each vss rail, the ntap band under the vdd rail
     left = BLOCK_PITCH
     right = 2 * BLOCK_PITCH + BLOCK_W
     pen.box("nwell", left - 180, FINAL_P[0] - 180, right + 180, FIRST_P[1] + 180)
-    pen.tap("p", -400, ROW_W + 400, PTAP_LOW, VSS_SPINE[0], ROW_W - VSS_SPINE[0])
-    pen.tap("p", -400, ROW_W + 400, PTAP_HIGH, VSS_SPINE[0], ROW_W - VSS_SPINE[0])
-    pen.tap("n", left, right, NTAP, VSS_SPINE[1] + 140, ROW_W - VSS_SPINE[1] - 140)
+    pen.tap("p", -400, ROW_W + 400, PTAP_LOW, (VSS_SPINE[0], ROW_W - VSS_SPINE[0]))
+    pen.tap("p", -400, ROW_W + 400, PTAP_HIGH, (VSS_SPINE[0], ROW_W - VSS_SPINE[0]))
+    pen.tap("n", left, right, NTAP, (VSS_SPINE[1] + 140, ROW_W - VSS_SPINE[1] - 140))
 
     # vdd rail ends climb to met2 over the vss spines
     for end in (VSS_SPINE[1] + 140, ROW_W - VSS_SPINE[1] - 140 - 260):
@@ -371,16 +308,11 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("quad")
-    mcons = draw_row(Pen(cell, layout, False))
-    draw_half(Pen(cell, layout, False), {"x": "xp", "bb": ["bb0", "bb1", "bb2", "bb3"], "inputs": ["p0", "p3"]})
-    draw_half(Pen(cell, layout, True), {"x": "xn", "bb": None, "inputs": ["p1", "p2"]})
-    draw_spines(Pen(cell, layout, False))
-    for name, pair in LAYERS.items():
-        if not name.endswith("_pin"):
-            shapes = cell.shapes(layout.layer(*pair))
-            region = db.Region(shapes).merged()
-            shapes.clear()
-            shapes.insert(region)
+    mcons = draw_row(Pen(cell, layout))
+    draw_half(Pen(cell, layout), {"x": "xp", "bb": ["bb0", "bb1", "bb2", "bb3"], "inputs": ["p0", "p3"]})
+    draw_half(Pen(cell, layout, TURN), {"x": "xn", "bb": None, "inputs": ["p1", "p2"]})
+    draw_spines(Pen(cell, layout))
+    merge_drawn(cell)
 
     # the GDS is written only when every path holds, so make cannot take a failed run as built
     worst = 0.0

@@ -7,13 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+from kit import LAYERS, cuts_along
 from picture import write_png
-
-LAYERS = {
-    "diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20), "poly": (66, 20),
-    "npc": (95, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via1": (68, 44), "met2": (69, 20), "met1_pin": (68, 16), "met2_pin": (69, 16),
-}
 
 # device sizes of cells/testmux.sch
 GATE = 0.15              # L
@@ -56,13 +51,6 @@ def pair_origins():
         origins.append(x)
         x += PAIR_PITCH
     return origins
-
-
-def cuts_along(low, high, size, pitch):
-    count = int((high - low - size) / pitch + 1e-9) + 1
-    span = size + (count - 1) * pitch
-    start = low + (high - low - span) / 2
-    return [start + i * pitch for i in range(count)]
 
 
 def draw(path, png=None):

@@ -8,6 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "gm.py"
 
 sys.path.insert(0, str(ROOT / "layout"))
+import kit  # noqa: E402
+
 spec = importlib.util.spec_from_file_location("gm_layout", SCRIPT)
 gm = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(gm)
@@ -39,14 +41,14 @@ def test_halves_mirror_and_ports_are_labelled(monkeypatch, tmp_path, capsys):
     top = layout.top_cell()
     mirror = db.Trans(db.Trans.M90)
     for name in ("polyres", "rpm"):
-        region = db.Region(top.shapes(layout.layer(*gm.LAYERS[name])))
+        region = db.Region(top.shapes(layout.layer(*kit.LAYERS[name])))
         assert not region.is_empty()
         assert (region ^ region.transformed(mirror)).is_empty()
     # the coupling capacitors mirror exactly; the cross capacitors sit on their own gate tracks
-    plates = [box for box in db.Region(top.shapes(layout.layer(*gm.LAYERS["capm"]))).each()
+    plates = [box for box in db.Region(top.shapes(layout.layer(*kit.LAYERS["capm"]))).each()
               if box.bbox().width() == gm.CC_SIDE]
     assert len(plates) == 4
     assert {p.bbox().transformed(mirror) for p in plates} == {p.bbox() for p in plates}
     labels = {shape.text_string for layer in ("met1_pin", "met2_pin", "met4_pin")
-              for shape in top.shapes(layout.layer(*gm.LAYERS[layer])).each() if shape.is_text()}
+              for shape in top.shapes(layout.layer(*kit.LAYERS[layer])).each() if shape.is_text()}
     assert labels == {"xp", "xn", "outp", "outn", "vdd", "vss"}

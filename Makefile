@@ -73,12 +73,14 @@ midband: netlists rtl layout
 	signoff sim signoff/ketnpathfilter.toml filter --corner tt,ss_cold,ff_hot --at flo=584e6 --samples 0 -j 3 --out build/midband
 
 # Recorded once, not in CI: the delay code over the band, chosen with the model (benches/band.py).
-# BAND_RUNS adds filter runs as CODE:FOLDER[:FLO], for example 3:build/midband 2:build/code2.
+# The model is moved onto the filter bench's runs at code 2, the code of both band edges: the last full
+# run (FULL_RUN) at 470 and 698 MHz and make midband at 584 MHz. BAND_RUNS adds filter runs at other
+# codes as CODE:FOLDER[:FLO], for example 3:build/code3.
+FULL_RUN ?= build/signoff/ketnpathfilter
 band: netlists rtl layout
 	signoff sim signoff/ketnpathfilter.toml model --corner tt,ss_cold,ff_hot --at flo=584e6 --samples 0 -j 3 --out build/band
 	for corner in ss_cold ff_hot tt; do python3 benches/band.py build/band $$corner > build/band/$$corner.log & done; wait
-	python3 benches/band.py build/band 2:build/signoff/ketnpathfilter:470e6 3:build/signoff/ketnpathfilter:698e6 \
-	  $(BAND_RUNS)
+	python3 benches/band.py build/band 2:$(FULL_RUN) 2:build/midband $(BAND_RUNS)
 
 # Datasheet curves from the last full run, the band sweep and the mid-band run
 curves:

@@ -62,7 +62,8 @@ def main():
     lower = tones.read_columns(corner.folder / "agreement_-1")
     transistor_upper, transistor_lower = transistor_rejection(upper, lower, corner.flo)
 
-    figures = blocks.model_figures(blocks.parameters(corner), corner.folder)
+    values, _ = blocks.parameters(corner)
+    figures = blocks.model_figures(values, corner.folder)
     model_upper, model_lower = figures["rejection_upper_db"], figures["rejection_lower_db"]
     transistor = min(transistor_upper, transistor_lower)
     model = min(model_upper, model_lower)
@@ -73,6 +74,7 @@ def main():
     print(f"transistor_db = {transistor:.4f}")
     print(f"model_db = {model:.4f}")
     print(f"error_db = {error_db(model, transistor):.4f}")
+    print(f"model_width_mhz = {figures['width_mhz']:.4f}")
     print(f"sim_us = {2e6 * stop:.4f}")
 
 

@@ -2,7 +2,8 @@
 """Delay code over the band, chosen with the model from block simulations at each frequency.
 
 Run by make band after a model run at the three corners, whose headers and netlists it reuses. The
-model gives the change with code and frequency, and the filter bench's runs at code 3 set the level.
+model gives the change with code and frequency, and the filter bench's runs at the reference code, the
+first one given, set the level.
 """
 
 import json
@@ -47,7 +48,7 @@ def corner_from_seed(seed, name, folder):
 def sweep_corner(seed, name, out):
     """Width and rejection of the model at every frequency and code of one corner."""
     corner = corner_from_seed(seed, name, out / name)
-    ron_p, ron_n = blocks.switch_resistances(corner)
+    curves = blocks.switch_conductance_curves(corner)
     baseband = blocks.baseband_capacitances(corner)
     bias = blocks.bias_resistance(corner)
     results = {}
@@ -55,14 +56,15 @@ def sweep_corner(seed, name, out):
         corner.flo = flo
         capacitance, conductance = blocks.quad_node(corner)
         a1, a2, a3 = blocks.gm_polynomial(corner)
+        values = {
+            "flo_hz": flo, "temperature_k": corner.temperature + 273.15, "rs_ohm": blocks.SOURCE_OHM,
+            "rb_ohm": bias, "cp_f": capacitance, "gp_s": conductance - 1 / bias, "cbb_f": baseband,
+            "gm": {"a1": a1, "a2": a2, "a3": a3}, "gm_noise_v2_per_hz": 0.0,
+        }
+        values = json.loads(json.dumps(values, default=float))
         for code in CODES:
-            values = {
-                "flo_hz": flo, "temperature_k": corner.temperature + 273.15, "rs_ohm": blocks.SOURCE_OHM,
-                "rb_ohm": bias, "cp_f": capacitance, "gp_s": conductance - 1 / bias, "cbb_f": baseband,
-                "ron_p_ohm": ron_p, "ron_n_ohm": ron_n, "gates": blocks.switch_gates(corner, code),
-                "gm": {"a1": a1, "a2": a2, "a3": a3}, "gm_noise_v2_per_hz": 0.0,
-            }
-            params = model.check(json.loads(json.dumps(values, default=float)))
+            pieces, _ = blocks.switching(corner, values, code, curves)
+            params = model.check({**values, "pieces": pieces})
             worse, _, _ = model.rejection_db(params)
             results[f"{flo:.0f} {code}"] = {"width_mhz": model.width_mhz(params), "rejection_db": worse}
             print(f"{name} {flo / 1e6:.0f} MHz code {code}: width {results[f'{flo:.0f} {code}']['width_mhz']:.3f} MHz, "
@@ -89,9 +91,9 @@ def calibration(results, measured, corner, code):
     return lambda flo: (float(np.interp(flo, frequencies, ratios)), float(np.interp(flo, frequencies, offsets)))
 
 
-def calibrated(results, measured):
+def calibrated(results, measured, reference):
     """The model's figures moved onto the transistors' at the measured frequencies, each code by its
-    own runs where there are any and by code 3's elsewhere."""
+    own runs where there are any and by the reference code's elsewhere."""
     out = {}
     for corner, figures in results.items():
         corrections = {code: calibration(results, measured, corner, code) for code in measured
@@ -99,7 +101,7 @@ def calibrated(results, measured):
         out[corner] = {}
         for key, value in figures.items():
             flo, code = key.split()
-            ratio, offset = corrections.get(int(code), corrections[3])(float(flo))
+            ratio, offset = corrections.get(int(code), corrections[reference])(float(flo))
             out[corner][key] = {"width_mhz": value["width_mhz"] * ratio, "rejection_db": value["rejection_db"] + offset}
     return out
 
@@ -123,7 +125,8 @@ def choose(results):
 
 def measured_points(sources):
     """Width and rejection of the filter bench from sign-off run folders, each given as CODE:FOLDER
-    or CODE:FOLDER:FLO where the folder holds runs at other codes too."""
+    or CODE:FOLDER:FLO where the folder holds runs at other codes too. The first source's code is the
+    reference, which needs runs at two frequencies or more at every corner."""
     measured = {}
     for source in sources:
         code, _, rest = source.partition(":")
@@ -140,12 +143,14 @@ def measured_points(sources):
                 points[corner].append((float(flo), float(values["width_mhz"]), float(values["rejection_db"])))
             except (KeyError, ValueError):
                 raise MeasureError(f"{run}: no width or rejection") from None
-    if 3 not in measured:
-        raise MeasureError("no run folder at code 3")
-    for corner, points in measured[3].items():
+    if not measured:
+        raise MeasureError("no run folder given")
+    reference = next(iter(measured))
+    for corner, points in measured[reference].items():
         if len(points) < 2:
-            raise MeasureError(f"{corner}: the filter bench ran at {len(points)} frequencies at code 3, two or more are needed")
-    return measured
+            raise MeasureError(f"{corner}: the filter bench ran at {len(points)} frequencies at the reference code "
+                               f"{reference}, two or more are needed")
+    return measured, reference
 
 
 def main(argv):
@@ -164,7 +169,8 @@ def main(argv):
         if not path.is_file():
             raise MeasureError(f"{path}: no such file, run band.py {seed} {name} first")
         results[name] = json.loads(path.read_text())
-    table = choose(calibrated(results, measured_points(argv[2:])))
+    measured, reference = measured_points(argv[2:])
+    table = choose(calibrated(results, measured, reference))
     (seed / "band.json").write_text(json.dumps({"results": results, "table": table}, indent=1) + "\n")
     print("| LO, MHz | Code | Width at ss_cold, MHz | Rejection at ff_hot, dB | Width at tt, MHz | Rejection at tt, dB |")
     print("|---|---|---|---|---|---|")

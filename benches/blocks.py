@@ -87,13 +87,33 @@ def echoed(text, name):
     return value
 
 
-# switch resistance
+# switch conductance against gate voltage
 
-def switch_resistances(corner):
-    text = simulate(corner, "ron", project_deck("quad_ron.sp"))
-    ron_p = [echoed(text, f"ron_p{k}") for k in range(4)]
-    ron_n = [echoed(text, f"ron_n{k}") for k in range(4)]
-    return ron_p, ron_n
+CONDUCTANCE_NAMES = [f"g{side}{k}" for side in "pn" for k in range(4)]
+
+
+def switch_conductance_curves(corner):
+    """Gate voltage and the conductance of the p and n switch of every phase at each, from a DC
+    sweep of the extracted quad with each switch's source and drain near 0 V."""
+    simulate(corner, "conductance", project_deck("quad_conductance.sp"))
+    return read_conductance(corner.folder / "conductance.txt", corner.vdd)
+
+
+def read_conductance(path, vdd):
+    columns = read_columns(path, scale="v-sweep")
+    missing = [name for name in ["gate"] + CONDUCTANCE_NAMES if name not in columns]
+    if missing:
+        raise MeasureError(f"{path.name} has no column {', '.join(missing)}")
+    gate = columns["gate"]
+    if np.any(np.diff(gate) <= 0) or gate[0] > 0 or gate[-1] < vdd - 1e-9:
+        raise MeasureError(f"{path.name}: the gate sweep does not rise from 0 to {vdd:g} V")
+    return gate, np.array([columns[name] for name in CONDUCTANCE_NAMES])
+
+
+def full_drive_resistance(curves, vdd):
+    """Resistance of the weakest switch with its gate at vdd."""
+    gate, table = curves
+    return 1 / min(float(np.interp(vdd, gate, row)) for row in table)
 
 
 # quad-node and baseband capacitance
@@ -135,8 +155,9 @@ def baseband_capacitances(corner):
 
 # switch gates
 
-def gate_intervals(columns, flo):
-    """Each gate's on-time as [start, end] in LO periods, counted from gate 0's rise.
+def gate_intervals(columns, flo, origin_only=False):
+    """Each gate's on-time as [start, end] in LO periods, counted from gate 0's rise, or with
+    origin_only the phase of that rise in LO periods from t = 0.
 
     A switch's conductance grows about linearly with its gate overdrive, so a gate ramping from Vth
     to vdd conducts as an ideal switch closed at the half-way level, and the edges are taken there.
@@ -166,6 +187,8 @@ def gate_intervals(columns, flo):
         gate = columns[f"g{k}"][inside]
         edges.append((mean_phase(crossings(time, gate, level, True)), mean_phase(crossings(time, gate, level, False))))
     origin = edges[0][0]
+    if origin_only:
+        return origin
     intervals = []
     for rise, fall in edges:
         begin = (rise - origin) % 1.0
@@ -180,7 +203,73 @@ CODE_LINE = ".param code = {flo < codesplit ? code470 : code698}"
 
 
 def switch_gates(corner, code=None):
-    """Gate intervals from a short LO chain run, at the include file's code or at the one given."""
+    """Gate intervals at the half-way level from a short LO chain run, at the include file's code or
+    at the one given."""
+    return gate_intervals(lochain_columns(corner, code), corner.flo)
+
+
+PERIOD_SAMPLES = 2048
+PIECE_TOLERANCES = (0.2, 0.1, 0.05, 0.025, 0.0125, 0.00625)
+PIECE_CONVERGED_DB = 0.01
+
+
+def gate_waveforms(columns, flo):
+    """Each gate's voltage over one LO period from gate 0's rise at the half-way level, averaged in
+    phase over the whole periods of the last measured ones, at PERIOD_SAMPLES midpoints."""
+    time = columns["time"]
+    first = time[-1] - LO_MEASURED_PERIODS / flo
+    origin = gate_intervals(columns, flo, origin_only=True)
+    periods = np.arange(math.ceil(first * flo - origin), math.floor(time[-1] * flo - origin))
+    if len(periods) < LO_MEASURED_PERIODS - 1:
+        raise MeasureError(f"the LO chain run holds {len(periods)} whole periods to average")
+    phase = (np.arange(PERIOD_SAMPLES) + 0.5) / PERIOD_SAMPLES
+    instants = (periods[:, None] + origin + phase[None, :]) / flo
+    return np.array([np.interp(instants, time, columns[f"g{k}"]).mean(axis=0) for k in range(4)])
+
+
+def conductance_pieces(conductances, tolerance):
+    """Pieces of the period, each ending where a switch has moved from its value at the piece's start
+    by more than tolerance times the largest conductance, so they are short along the edges and
+    long where the gates are settled. Each piece holds every switch at its mean over the piece."""
+    limit = tolerance * conductances.max()
+    pieces, begin = [], 0
+    for index in range(1, conductances.shape[1] + 1):
+        if index == conductances.shape[1] or np.any(np.abs(conductances[:, index] - conductances[:, begin]) > limit):
+            mean = conductances[:, begin:index].mean(axis=1)
+            pieces.append({"length": (index - begin) / conductances.shape[1],
+                           "p_s": [float(value) for value in mean[:4]], "n_s": [float(value) for value in mean[4:]]})
+            begin = index
+    return pieces
+
+
+def waveform_conductances(waveforms, curves):
+    """Conductance of the eight switches, p0 to p3 then n0 to n3, along the gate waveforms."""
+    gate, table = curves
+    return np.array([np.interp(waveforms[index % 4], gate, row) for index, row in enumerate(table)])
+
+
+def converged_pieces(values, conductances):
+    """Pieces of ever finer tolerance until the rejection moves by less than PIECE_CONVERGED_DB.
+
+    values holds every other parameter of the model. The record gives each tolerance tried, its
+    number of pieces and its rejection."""
+    record, previous = [], None
+    for tolerance in PIECE_TOLERANCES:
+        pieces = conductance_pieces(conductances, tolerance)
+        try:
+            rejection, _, _ = model.rejection_db(model.check({**values, "pieces": pieces}))
+        except model.ModelError as error:
+            raise MeasureError(f"model: {error}") from None
+        record.append((tolerance, len(pieces), rejection))
+        if previous is not None and abs(rejection - previous) < PIECE_CONVERGED_DB:
+            return pieces, record
+        previous = rejection
+    raise MeasureError(f"the rejection still moved by {abs(record[-1][2] - record[-2][2]):.4f} dB at a tolerance of "
+                       f"{PIECE_TOLERANCES[-1]:g}, the pieces did not converge")
+
+
+def lochain_columns(corner, code=None):
+    """Supply, Vth and the four switch gates from a short LO chain run."""
     deck = project_deck("lochain.sp")
     if code is not None:
         if deck.count(CODE_LINE) != 1:
@@ -191,7 +280,7 @@ def switch_gates(corner, code=None):
     for name in ("vsup", "vthn", "g0", "g1", "g2", "g3"):
         if name not in columns:
             raise MeasureError(f"lochain.txt has no column {name}")
-    return gate_intervals(columns, corner.flo)
+    return columns
 
 
 # Gm polynomial and noise
@@ -313,13 +402,13 @@ def bias_resistance(corner):
     return echoed(simulate(corner, "rbias", BIAS_DECK), "rb_ohm")
 
 
-def parameters(corner):
-    """Every parameter of the model, from the block simulations of this corner."""
-    ron_p, ron_n = switch_resistances(corner)
+def parameters(corner, code=None, curves=None):
+    """Every parameter of the model from the block simulations of this corner, and a record of how
+    the switch pieces were found. The switches follow their gates, piece by piece."""
     a1, a2, a3 = gm_polynomial(corner)
     capacitance, conductance = quad_node(corner)
     bias = bias_resistance(corner)
-    return {
+    values = {
         "flo_hz": corner.flo,
         "temperature_k": corner.temperature + 273.15,
         "rs_ohm": SOURCE_OHM,
@@ -327,11 +416,24 @@ def parameters(corner):
         "cp_f": capacitance,
         "gp_s": conductance - 1 / bias,
         "cbb_f": baseband_capacitances(corner),
-        "ron_p_ohm": ron_p,
-        "ron_n_ohm": ron_n,
-        "gates": switch_gates(corner),
         "gm": {"a1": a1, "a2": a2, "a3": a3},
         "gm_noise_v2_per_hz": gm_noise(corner, a1),
+    }
+    pieces, record = switching(corner, values, code, curves)
+    return {**values, "pieces": pieces}, record
+
+
+def switching(corner, values, code=None, curves=None):
+    """Converged pieces of the switches' conductance at this corner and code, and their record:
+    the tolerances tried, the gates' on-times at the half-way level and Ron at full drive."""
+    curves = curves if curves is not None else switch_conductance_curves(corner)
+    columns = lochain_columns(corner, code)
+    conductances = waveform_conductances(gate_waveforms(columns, corner.flo), curves)
+    pieces, convergence = converged_pieces(values, conductances)
+    return pieces, {
+        "convergence": convergence,
+        "gates": gate_intervals(columns, corner.flo),
+        "ron_ohm": full_drive_resistance(curves, corner.vdd),
     }
 
 

@@ -30,14 +30,14 @@ class MeasureError(Exception):
     pass
 
 
-def read_columns(path):
+def read_columns(path, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     lines = path.read_text().split("\n")
     names = lines[0].split()
-    if not names or names[0] != "time":
+    if not names or names[0] != scale:
         raise MeasureError(f"{path}: the first line names no columns")
     rows = [line.split() for line in lines[1:] if line.strip()]
     try:

@@ -16,17 +16,22 @@ def capacitance(params):
     return np.array([params.cp, params.cp, *params.cbb])
 
 
-def switches(params):
-    """(quad node, baseband node, on-resistance, gate) of each of the eight switches."""
+def switches():
+    """(quad node, baseband node, phase) of each of the eight switches, p then n of each phase."""
     paired = []
     for k in range(4):
-        paired.append((XP, BASEBAND[k], params.ron_p[k], k))
-        paired.append((XN, BASEBAND[(k + 2) % 4], params.ron_n[k], k))
+        paired.append((XP, BASEBAND[k], k))
+        paired.append((XN, BASEBAND[(k + 2) % 4], k))
     return paired
 
 
-def conductance(params, on):
-    """Nodal conductance matrix with the gates in on closed.
+def switch_conductances(p_side, n_side):
+    """The eight conductances in the order of switches()."""
+    return np.array([value for k in range(4) for value in (p_side[k], n_side[k])])
+
+
+def conductance(params, switch_siemens):
+    """Nodal conductance matrix with each switch at its conductance.
 
     gp is what the quad node conducts at the LO besides rb, mostly the Gm's input. It can be
     negative where the Gm's neutralisation overshoots, and it makes no noise of its own here,
@@ -35,32 +40,44 @@ def conductance(params, on):
     matrix = np.zeros((NODES, NODES))
     for node in (XP, XN):
         matrix[node, node] += 1 / params.rs + 1 / params.rb + params.gp
-    for quad, baseband, resistance, gate in switches(params):
-        if on[gate]:
-            matrix[quad, quad] += 1 / resistance
-            matrix[baseband, baseband] += 1 / resistance
-            matrix[quad, baseband] -= 1 / resistance
-            matrix[baseband, quad] -= 1 / resistance
+    for (quad, baseband, _), siemens in zip(switches(), switch_siemens):
+        matrix[quad, quad] += siemens
+        matrix[baseband, baseband] += siemens
+        matrix[quad, baseband] -= siemens
+        matrix[baseband, quad] -= siemens
     return matrix
 
 
 def intervals(params):
-    """(start, length, on) of each stretch of one LO period in which no gate changes, in seconds."""
+    """(start, length, switch conductances) of each stretch of one LO period, in seconds.
+
+    With measured pieces, each piece holds every switch at its mean conductance over the piece.
+    Otherwise each switch is ideal, at 1/Ron between its gate's start and end and open elsewhere.
+    """
     period = 1 / params.flo
+    if params.pieces is not None:
+        stretches, start = [], 0.0
+        for length, siemens in params.pieces:
+            stretches.append((start * period, length * period, siemens))
+            start += length
+        return stretches
+
     starts, ends = params.gates[:, 0], params.gates[:, 1]
     edges = np.unique(np.concatenate([[0.0, 1.0], starts % 1.0, ends % 1.0]))
     edges = edges[np.concatenate([[True], np.diff(edges) > EDGE_RESOLUTION])]
     edges[-1] = 1.0
 
-    pieces = []
+    closed = switch_conductances(1 / params.ron_p, 1 / params.ron_n)
+    stretches = []
     for begin, end in zip(edges[:-1], edges[1:]):
         middle = (begin + end) / 2
-        on = tuple(bool((middle - start) % 1.0 < stop - start) for start, stop in zip(starts, ends))
-        pieces.append((begin * period, (end - begin) * period, on))
-    return pieces
+        on = [bool((middle - start) % 1.0 < stop - start) for start, stop in zip(starts, ends)]
+        siemens = np.where([on[phase] for _, _, phase in switches()], closed, 0.0)
+        stretches.append((begin * period, (end - begin) * period, siemens))
+    return stretches
 
 
-def emf_input(params, on):
+def emf_input(params, switch_siemens):
     """Node currents per volt of EMF, split +e/2 and -e/2 behind rs."""
     current = np.zeros((NODES, 1))
     current[XP, 0] = 0.5 / params.rs
@@ -68,13 +85,13 @@ def emf_input(params, on):
     return current
 
 
-def state_equations(params, on, currents):
+def state_equations(params, switch_siemens, currents):
     """A, B, c, d of one interval: dx/dt = A x + B u, vx = c x + d u.
 
     A node with no capacitance (the quad nodes when cp is 0) is solved out of the nodal
     equations, so the states are the capacitor voltages and vx may follow u directly.
     """
-    conductances = conductance(params, on)
+    conductances = conductance(params, switch_siemens)
     capacitances = capacitance(params)
     output = np.zeros(NODES)
     output[XP], output[XN] = 1.0, -1.0
@@ -149,14 +166,15 @@ def fourier_integrals(pieces, forced, states, shift):
 def harmonic_transfer(params, source, input_hz, harmonics):
     """H[j, s]: the part of vx at input_hz[j] + harmonics[j] * flo per unit of source column s at input_hz[j].
 
-    source(params, on) gives the node currents of every source for the gates in on, so that a
-    source can be present in some intervals only. The steady state is exp(jwt) p(t) with p
+    source(params, switch_siemens) gives the node currents of every source for the switches'
+    conductances of an interval, so that a source can be present in some intervals only. The steady state is exp(jwt) p(t) with p
     periodic, and H is a Fourier coefficient of vx exp(-jwt).
     """
     input_hz, harmonics = np.broadcast_arrays(np.atleast_1d(np.asarray(input_hz, dtype=float)), np.atleast_1d(harmonics))
     omega = 2 * np.pi * input_hz
     shift = 2j * np.pi * params.flo * harmonics
-    pieces = [(start, length, state_equations(params, on, source(params, on))) for start, length, on in intervals(params)]
+    pieces = [(start, length, state_equations(params, siemens, source(params, siemens)))
+              for start, length, siemens in intervals(params)]
 
     forced = forced_matrices(pieces, omega)
     states = periodic_states(pieces, forced)

@@ -75,12 +75,13 @@ def iip3_v(params):
     return math.sqrt(in_band / cubic)
 
 
-def noise_input(params, on):
-    """Node currents of every noise source, one column each, for the gates in on.
+def noise_input(params, switch_siemens):
+    """Node currents of every noise source, one column each, for the switches' conductances.
 
     Each source resistor is a series voltage, so it drives its quad node through rs. The bias
-    resistors and the closed switches are currents across their own terminals, and an open
-    switch injects nothing.
+    resistors and the switches are currents across their own terminals. A switch's column is the
+    square root of its conductance, so that with the density 4kT its noise is 4kTG in every
+    interval and an open switch injects nothing.
     """
     columns = []
     for node in (XP, XN):
@@ -91,19 +92,18 @@ def noise_input(params, on):
         column = np.zeros(NODES)
         column[node] = 1.0
         columns.append(column)
-    for quad, baseband, resistance, gate in switches(params):
+    for (quad, baseband, _), siemens in zip(switches(), switch_siemens):
         column = np.zeros(NODES)
-        if on[gate]:
-            column[quad], column[baseband] = 1.0, -1.0
+        column[quad], column[baseband] = np.sqrt(siemens), -np.sqrt(siemens)
         columns.append(column)
     return np.column_stack(columns)
 
 
 def noise_densities(params):
-    """One-sided densities of the columns of noise_input: V^2/Hz, then A^2/Hz."""
+    """One-sided densities of the columns of noise_input: V^2/Hz, A^2/Hz, then A^2/Hz per siemens."""
     thermal = 4 * BOLTZMANN * params.temperature
     sources = [thermal * params.rs] * 2 + [thermal / params.rb] * 2
-    sources += [thermal / resistance for _, _, resistance, _ in switches(params)]
+    sources += [thermal] * len(switches())
     return np.array(sources)
 
 

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 import model  # noqa: E402
 from model import performance  # noqa: E402
 from model.expm import expm  # noqa: E402
-from model.network import emf_input, harmonic_transfer, state_equations  # noqa: E402
+from model.network import emf_input, harmonic_transfer, state_equations, switch_conductances, switches  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 BOLTZMANN = 1.380649e-23
@@ -169,7 +169,9 @@ def time_stepped(p, input_hz, harmonics, steps=1024, settle=60, window=16):
         phase = (n + 0.5) / steps
         on = tuple(bool((phase - start) % 1.0 < end - start) for start, end in p.gates)
         if on not in maps:
-            a, b, c, _ = state_equations(p, on, emf_input(p, on))
+            siemens = np.where([on[phase] for _, _, phase in switches()],
+                               switch_conductances(1 / p.ron_p, 1 / p.ron_n), 0.0)
+            a, b, c, _ = state_equations(p, siemens, emf_input(p, siemens))
             zero = np.zeros(len(a))
             states = np.column_stack([rk4(a, b[:, 0], column, 0, 0, 0) for column in np.eye(len(a))])
             inputs = [rk4(a, b[:, 0], zero, *unit) for unit in np.eye(3)]
@@ -315,3 +317,89 @@ def test_command_fails_on_a_bad_file():
     assert run.returncode != 0
     assert "not JSON" in run.stderr
     assert run.stdout == ""
+
+
+# switches that follow their gates
+
+def ideal_as_pieces(p):
+    """The ideal switches of p written as measured pieces, one a stretch between gate edges."""
+    from model.network import intervals
+    pieces = []
+    for start, length, siemens in intervals(p):
+        pieces.append({"length": length * p.flo, "p_s": list(siemens[0::2]), "n_s": list(siemens[1::2])})
+    return pieces
+
+
+def test_pieces_of_ideal_switches_give_the_ideal_figures():
+    ideal = params("typical", ron_p_ohm=[90, 110, 80, 95], ron_n_ohm=[100, 85, 92, 120],
+                   gates=[[-0.02, 0.25], [0.26, 0.5], [0.5, 0.76], [0.75, 0.99]])
+    loaded = values("typical")
+    for key in ("gates", "ron_p_ohm", "ron_n_ohm"):
+        del loaded[key]
+    loaded["pieces"] = ideal_as_pieces(ideal)
+    pieces = model.check(loaded)
+    for offset in (0.0, 1e6, -3e6):
+        assert performance.response(pieces, offset) == pytest.approx(performance.response(ideal, offset), rel=1e-9)
+    assert model.nf_db(pieces, harmonics=32) == pytest.approx(model.nf_db(ideal, harmonics=32), abs=1e-9)
+
+
+def trapezoid(phase, rise, peak):
+    """Conductance of a switch whose window is [0, 0.25) of the period, ramping over rise periods."""
+    inside = np.clip(np.minimum(phase, 0.25 - phase) / rise, 0.0, 1.0)
+    return np.where((phase >= 0) & (phase < 0.25), peak * inside, 0.0)
+
+
+def test_centre_gain_through_ramped_switches_in_closed_form():
+    # cp 0, rb open and C_BB so large that each baseband voltage is constant. While switch k is on
+    # the quad node is (1 - b) u + b v_k with b = rs w and w = g / (1 + rs g), and zero mean current
+    # into bb k makes v_k the w-weighted mean of u = exp(j w0 t) / 2 over its window. vx is twice the
+    # p side, so the centre gain is the mean over the period of 2 ((1 - b) / 2 + b v_k exp(-j w0 t)).
+    rise, peak, samples = 0.04, 1 / 50.0, 20000
+    base = values("ideal")
+    rs = base["rs_ohm"]
+    phase = (np.arange(samples) + 0.5) / samples
+    closed = 0
+    for k in range(4):
+        local = (phase - k / 4) % 1.0
+        g = trapezoid(local, rise, peak)
+        w = g / (1 + rs * g)
+        inside = g > 0
+        rotate = np.exp(2j * np.pi * phase[inside])
+        v = 0.5 * np.sum(w[inside] * rotate) / np.sum(w[inside])
+        closed += np.sum(2 * (0.5 * (1 - rs * w[inside]) + rs * w[inside] * v / rotate)) / samples
+    closed += np.sum(~np.any([trapezoid((phase - k / 4) % 1.0, rise, peak) > 0 for k in range(4)], axis=0)) / samples
+
+    def piecewise(count):
+        edges = np.linspace(0, 1, count + 1)
+        pieces = []
+        for begin, end in zip(edges[:-1], edges[1:]):
+            fine = np.linspace(begin, end, 201)[:-1] + (end - begin) / 400
+            mean = [float(np.mean(trapezoid((fine - k / 4) % 1.0, rise, peak))) for k in range(4)]
+            pieces.append({"length": end - begin, "p_s": mean, "n_s": mean})
+        loaded = dict(base, cbb_f=[1e-6] * 4, pieces=pieces)
+        for key in ("gates", "ron_p_ohm", "ron_n_ohm"):
+            del loaded[key]
+        return performance.response(model.check(loaded), 0.0)
+
+    fine, coarse = piecewise(400), piecewise(40)
+    assert abs(fine - closed) < 1e-3 * abs(closed)
+    # ten pieces a ramp against one: the finer cut is the nearer
+    assert abs(fine - closed) < abs(coarse - closed)
+    # far from the ideal 8/pi^2, so the ramps and the finite conductance count
+    assert abs(abs(closed) - IDEAL_GAIN) > 0.03
+
+
+def test_pieces_must_fill_one_period():
+    loaded = values("typical")
+    for key in ("gates", "ron_p_ohm", "ron_n_ohm"):
+        del loaded[key]
+    loaded["pieces"] = [{"length": 0.5, "p_s": [0.01] * 4, "n_s": [0.01] * 4}] * 3
+    with pytest.raises(model.ModelError, match="add up to 1.5"):
+        model.check(loaded)
+    loaded["pieces"] = [{"length": 1.0, "p_s": [0.01] * 4}]
+    with pytest.raises(model.ModelError, match=r"pieces\[0\] is not an object"):
+        model.check(loaded)
+    loaded["pieces"] = [{"length": 1.0, "p_s": [0.01] * 4, "n_s": [0.01] * 4}]
+    loaded["gates"] = values("typical")["gates"]
+    with pytest.raises(model.ModelError, match="unknown keys gates"):
+        model.check(loaded)

@@ -178,7 +178,7 @@ def test_band_calibration_lands_on_the_measured_points():
             for code in band.CODES:
                 results[corner][f"{flo:.0f} {code}"] = {"width_mhz": 1.3 + 0.1 * (code - 3), "rejection_db": 5.0 - 0.1 * (code - 3)}
     measured = {3: {corner: [(470e6, 1.43, 5.4), (698e6, 1.56, 5.2)] for corner in band.CORNERS}}
-    moved = band.calibrated(results, measured)
+    moved = band.calibrated(results, measured, 3)
     assert moved["ss_cold"]["470000000 3"]["width_mhz"] == pytest.approx(1.43)
     assert moved["ss_cold"]["698000000 3"]["rejection_db"] == pytest.approx(5.2)
     assert moved["ff_hot"]["470000000 4"]["width_mhz"] == pytest.approx(1.4 * 1.43 / 1.3)
@@ -205,6 +205,112 @@ def test_band_reads_one_frequency_of_a_run(tmp_path):
             run = tmp_path / "spec" / "filter" / f"{corner}_flo_{flo:.1f}"
             run.mkdir(parents=True)
             (run / "post.log").write_text(f"width_mhz = {width}\nrejection_db = 6.0\n")
-    measured = band.measured_points([f"3:{tmp_path}:698e6", f"2:{tmp_path}:470e6", f"3:{tmp_path}:470e6"])
+    measured, reference = band.measured_points([f"3:{tmp_path}:698e6", f"2:{tmp_path}:470e6", f"3:{tmp_path}:470e6"])
+    assert reference == 3
     assert measured[2]["tt"] == [(470e6, 1.44, 6.0)]
     assert sorted(measured[3]["tt"]) == [(470e6, 1.44, 6.0), (698e6, 1.41, 6.0)]
+
+
+def test_band_reference_code_is_the_first_given(tmp_path):
+    import band
+    for corner in band.CORNERS:
+        for flo, width in ((470e6, 1.44), (584e6, 1.50), (698e6, 1.41)):
+            run = tmp_path / "spec" / "filter" / f"{corner}_flo_{flo:.1f}"
+            run.mkdir(parents=True)
+            (run / "post.log").write_text(f"width_mhz = {width}\nrejection_db = 6.0\n")
+    measured, reference = band.measured_points([f"2:{tmp_path}", f"3:{tmp_path}:698e6"])
+    assert reference == 2
+    # code 3 has one frequency a corner, so it is moved by code 2's runs, not its own
+    results = {corner: {} for corner in band.CORNERS}
+    for corner in band.CORNERS:
+        for flo in band.FREQUENCIES:
+            for code in band.CODES:
+                results[corner][f"{flo:.0f} {code}"] = {"width_mhz": 1.2, "rejection_db": 5.0}
+    moved = band.calibrated(results, measured, reference)
+    assert moved["tt"]["698000000 3"]["width_mhz"] == pytest.approx(1.41)
+    assert moved["tt"]["470000000 4"]["width_mhz"] == pytest.approx(1.44)
+    with pytest.raises(tones.MeasureError):
+        band.measured_points([f"3:{tmp_path}:698e6", f"2:{tmp_path}"])
+
+
+# switches that follow their gates
+
+def test_gate_waveforms_start_at_gate_zero_and_keep_the_shape():
+    shifted = [[0.3, 0.55], [0.55, 0.8], [0.8, 1.05], [1.05, 1.3]]
+    waves = blocks.gate_waveforms(gates(shifted, edge=100e-12), FLO)
+    phase = (np.arange(blocks.PERIOD_SAMPLES) + 0.5) / blocks.PERIOD_SAMPLES
+    edge = 100e-12 * FLO
+    # gate 0 crosses half swing at phase 0, so it reaches vdd half an edge later and starts half an edge earlier
+    assert np.interp(edge / 2 + 0.01, phase, waves[0]) == pytest.approx(1.8, abs=1e-3)
+    assert np.interp(0.0 + 1 / blocks.PERIOD_SAMPLES, phase, waves[0]) == pytest.approx(0.9, abs=0.03)
+    assert np.interp(0.25 + 1 / blocks.PERIOD_SAMPLES, phase, waves[1]) == pytest.approx(0.9, abs=0.03)
+    assert waves[2][phase < 0.4].max() < 1e-9
+    assert np.interp(0.625, phase, waves[2]) == pytest.approx(1.8)
+
+
+def ramp_conductances(peak=0.02, rise=0.05, samples=2000):
+    """Eight switches, each a trapezoid of its phase's quarter with linear edges of rise periods."""
+    phase = (np.arange(samples) + 0.5) / samples
+    rows = []
+    for k in list(range(4)) * 2:
+        local = (phase - k / 4) % 1.0
+        rows.append(np.where(local < 0.25, peak * np.clip(np.minimum(local, 0.25 - local) / rise, 0, 1), 0.0))
+    return np.array(rows)
+
+
+def test_pieces_follow_a_ramp_and_hold_its_mean():
+    conductances = ramp_conductances()
+    pieces = blocks.conductance_pieces(conductances, 0.1)
+    assert sum(piece["length"] for piece in pieces) == pytest.approx(1.0)
+    # on each edge a piece spans at most a tenth of the peak, so about ten pieces an edge
+    edge_pieces = [piece for piece in pieces if 0 < piece["p_s"][0] < 0.02 * 0.999]
+    assert 18 <= len(edge_pieces) <= 24
+    # a piece of a linear ramp holds the ramp's value at its middle
+    start = 0.0
+    for piece in pieces:
+        middle = start + piece["length"] / 2
+        if 0.002 < middle < 0.048:
+            assert piece["p_s"][0] == pytest.approx(0.02 * middle / 0.05, rel=0.02)
+        start += piece["length"]
+    assert len(blocks.conductance_pieces(conductances, 0.05)) > 1.8 * len(pieces)
+
+
+def test_full_drive_resistance_takes_the_weakest_switch_in_either_order():
+    gate = np.linspace(0, 1.8, 10)
+    strong, weak = gate / 1.8 * 0.02, gate / 1.8 * 0.01
+    assert blocks.full_drive_resistance((gate, np.array([strong, weak])), 1.8) == pytest.approx(100.0)
+    assert blocks.full_drive_resistance((gate, np.array([weak, strong])), 1.8) == pytest.approx(100.0)
+
+
+def test_conductance_file_garbled_or_short_fails(tmp_path):
+    header = "v-sweep gate " + " ".join(blocks.CONDUCTANCE_NAMES)
+    rows = [" ".join([f"{v:g}", f"{v:g}"] + ["1e-3"] * 8) for v in np.linspace(0, 1.8, 20)]
+    good = tmp_path / "conductance.txt"
+    good.write_text("\n".join([header] + rows) + "\n")
+    gate, table = blocks.read_conductance(good, 1.8)
+    assert table.shape == (8, 20)
+    with pytest.raises(tones.MeasureError, match="does not rise"):
+        blocks.read_conductance(good, 1.98)
+    missing = tmp_path / "missing.txt"
+    missing.write_text("\n".join([header.replace(" gn3", "")] + [row.rsplit(" ", 1)[0] for row in rows]) + "\n")
+    with pytest.raises(tones.MeasureError, match="no column gn3"):
+        blocks.read_conductance(missing, 1.8)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join([header] + rows[:10] + ["0.9 x"] + rows[11:]) + "\n")
+    with pytest.raises(tones.MeasureError):
+        blocks.read_conductance(garbled, 1.8)
+    with pytest.raises(tones.MeasureError, match="no such file"):
+        blocks.read_conductance(tmp_path / "absent.txt", 1.8)
+
+
+def test_converged_pieces_record_coarse_to_fine():
+    import json
+    values = json.loads((Path(__file__).parent / "cases" / "model_typical.json").read_text())
+    for key in ("gates", "ron_p_ohm", "ron_n_ohm"):
+        del values[key]
+    pieces, record = blocks.converged_pieces(values, ramp_conductances(peak=0.013, rise=0.02))
+    tolerances = [tolerance for tolerance, _, _ in record]
+    counts = [count for _, count, _ in record]
+    assert tolerances == sorted(tolerances, reverse=True) and counts == sorted(counts)
+    assert abs(record[-1][2] - record[-2][2]) < blocks.PIECE_CONVERGED_DB
+    assert len(pieces) == counts[-1]

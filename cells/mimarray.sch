@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {baseband capacitors, one a path} -40 -200 0 0 0.3 0.3 {}
-T {58 units of 30 x 30 um: a unit moves the width by -1.7% and the rejection by +0.1 dB (model with switches following their gates, six points on the tree of 398de3a), so 58 balances width at ss_cold against rejection at ff_hot} -40 -160 0 0 0.2 0.2 {}
+T {58 units of 30 x 30 um, 107.8 pF at tt: a unit moves width -1.7% and rejection +0.1 dB in the model, and 58 balances them: worst width 1.484 MHz, worst rejection 5.41 dB at code 2 (CI run of cf97d31)} -40 -160 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -80 0 0 {name=p1 lab=bb0}
 C {devices/iopin.sym} -200 -40 0 0 {name=p2 lab=bb1}
 C {devices/iopin.sym} -200 0 0 0 {name=p3 lab=bb2}

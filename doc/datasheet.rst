@@ -123,10 +123,10 @@ pole at 3 MHz), and the code with the higher score is taken.
 
 Code 2 serves the whole band. The phase gates' pulse end moves later at ss_cold by about as much as
 the code's step grows there, so the on-time of the switches holds near 25% of the period at every
-corner (note "Selectivity margin from the switch on-time at ss_cold"). Code 2 is taken at both band
-edges. The model scores code 1 higher, with a larger C_BB, but its wider overlap costs centre gain at
-ss_cold, where the gain row has 1.38 dB left with code 2. The bench's include file (``benches/lo_codes.spice``) applies code 2 at every
-LO.
+corner (note "Selectivity margin from the switch on-time at ss_cold"). The model scores code 1
+higher, with a larger C_BB, but its wider overlap costs centre gain at ss_cold, where the gain row
+has 1.39 dB left with code 2, so codes 2 to 4 are scored. The bench's include file
+(``benches/lo_codes.spice``) applies code 2 at every LO.
 
 .. list-table::
    :header-rows: 1
@@ -139,29 +139,67 @@ LO.
      - Rejection at tt, dB
    * - 470
      - 2
-     - 1.529
-     - 5.43
-     - 1.535
-     - 6.40
+     - 1.488
+     - 5.61
+     - 1.484
+     - 6.62
+   * - 500
+     - 2
+     - 1.511
+     - 5.60
+     - 1.506
+     - 6.54
+   * - 530
+     - 2
+     - 1.530
+     - 5.60
+     - 1.527
+     - 6.46
+   * - 560
+     - 2
+     - 1.544
+     - 5.60
+     - 1.549
+     - 6.39
+   * - 590
+     - 2
+     - 1.551
+     - 5.59
+     - 1.574
+     - 6.30
+   * - 620
+     - 2
+     - 1.544
+     - 5.54
+     - 1.612
+     - 6.18
+   * - 650
+     - 2
+     - 1.528
+     - 5.49
+     - 1.649
+     - 6.05
    * - 680
      - 2
-     - 1.489
-     - 5.21
-     - not run
-     - not run
+     - 1.504
+     - 5.44
+     - 1.683
+     - 5.94
    * - 698
      - 2
-     - 1.535
-     - 5.23
-     - 1.765
-     - 5.67
+     - 1.485
+     - 5.41
+     - 1.704
+     - 5.87
 
-The figures at 470 and 698 MHz are the filter bench's in the CI run of b28bb8f, and those at
-680 MHz come from ``signoff sim`` of the filter bench at ss_cold and ff_hot alone, on the tree of
-84ec99a, whose window started 0.1 us later (no tt run at 680 MHz). At 680 MHz both rows hold with code 2, and the rejection at ff_hot is
-0.02 dB below its figure at 698 MHz, so the band's interior is as tight as its upper edge. The earlier code table over the band, from ``make band`` with the model
-calibrated on the filter runs of cd6e38c, described the earlier drivers and phase gate and is not
-repeated here. ``make band`` was not run again for this design.
+The table is from ``make band``: the model, with switches that follow their gates, swept over the
+band at each code and corner, and moved onto the filter bench's transistor figures at code 2 at
+470 and 698 MHz (CI run of cf97d31) and at 584 MHz (``make midband`` on the same tree), interpolated
+in frequency between them. Code 2 scores +6.1 to +9.1% by the rule above at every frequency, and
+code 3 -3.7 to -9.2%, because it narrows the band at ss_cold below 1.4 MHz. The narrowest width
+at ss_cold is at the band edges and the lowest rejection at ff_hot at 698 MHz, so the band edges
+bind. The filter at 584 MHz read 1.551 MHz and 6.60 dB at ss_cold, 1.715 MHz and 5.59 dB at ff_hot
+and 1.566 MHz and 6.33 dB at tt.
 
 Codes 6 and 7 read as 5.
 
@@ -169,12 +207,13 @@ Performance
 -----------
 
 The table is ``build/signoff/ketnpathfilter/spec/table.md`` of the run of ``.ci/run`` on commit
-b28bb8f, in a fresh clone with an empty HOME, with its margins added. That run ended with exit 0
+cf97d31, in a fresh clone with an empty HOME, with its margins added. That run ended with exit 0
 and SIGNOFF OPEN, with rows lo_overlap and lo_overlap_mismatch in the pending list (README, section
 "Results"). The filter's figures move with where ngspice places its timepoints on the switch-gate
-edges. Finer step settings read the width at ss_cold, 698 MHz about 3% narrower (1.483 to
-1.489 MHz) and the rejection at ff_hot, 698 MHz between 5.18 and 5.28 dB, every row still met (note
-"Loose truncation control moved the filter's figures"). Every transistor figure simulates the quad, the MIM array,
+edges. On the tree of 56 MIM units, finer step settings read the width at ss_cold, 698 MHz about
+3% narrower (1.483 to 1.489 MHz) and the rejection at ff_hot, 698 MHz between 5.18 and 5.28 dB,
+every row still met (note "Loose truncation control moved the filter's figures"). On 58 units,
+trtol 3 reads the width at ss_cold, 698 MHz 1.443 MHz against 1.485 MHz here. Every transistor figure simulates the quad, the MIM array,
 the test mux and the Gm from their C-only extraction, and the LO chain from its schematics (signoff calls these figures "on the
 schematic"). Rows at 470 and 698 MHz hold at both band edges and at tt, ss_cold and ff_hot unless the
 row says otherwise. A margin is the distance from the limit, positive where the row is met.
@@ -191,87 +230,87 @@ row says otherwise. A margin is the distance from the limit, positive where the 
      - From
    * - whole filter on transistors with its LO chain running: rejection at 3 MHz offset, typical
      - at least 5 dB
-     - 5.6706
+     - 5.8719
      - tt flo=698000000.0
-     - +0.671 dB
+     - +0.872 dB
      - transistors (extracted core)
    * - whole filter on transistors with its LO chain running: rejection at 3 MHz offset, every corner
      - at least 5 dB
-     - 5.2303
+     - 5.4119
      - ff_hot flo=698000000.0
-     - +0.23 dB
+     - +0.412 dB
      - transistors (extracted core)
    * - rejection at 3 MHz offset over a short fixed-seed mismatch run (LO skew and switch matching), 698 MHz
      - at least 5 dB
-     - 5.6272
+     - 5.8315
      - tt flo=698000000.0 sample 2
-     - +0.627 dB
+     - +0.832 dB
      - transistors (extracted core)
    * - gain from source EMF to Gm output at the LO frequency, test mux off; transistors, every corner
      - at least 8 dB
-     - 9.3842
+     - 9.3943
      - ss_cold flo=698000000.0
-     - +1.38 dB
+     - +1.39 dB
      - transistors (extracted core)
    * - width within 1 dB of centre gain; transistors, every corner
      - at least 1.4 MHz
-     - 1.5289
-     - ss_cold flo=470000000.0
-     - +0.129 MHz
+     - 1.4835
+     - tt flo=470000000.0
+     - +0.0835 MHz
      - transistors (extracted core)
    * - rejection at 3 MHz offset, worse side; extracted core, every corner
      - at least 5 dB
-     - 5.2303
+     - 5.4119
      - ff_hot flo=698000000.0
-     - +0.23 dB
+     - +0.412 dB
      - transistors (extracted core)
    * - gain drop under a 0.15 V peak differential blocker 3 MHz off; transistors, every corner
      - at most 1 dB
-     - 0.29521
-     - ss_cold flo=698000000.0
-     - +0.705 dB
+     - 0.15351
+     - tt flo=470000000.0
+     - +0.846 dB
      - transistors (extracted core)
    * - held-on switch resistance through the test mux against direct, worst switch; transistors, every corner
      - at most 10 %
-     - 1.5925
+     - 1.5929
      - ff_hot
      - +8.41 %
      - transistors (extracted core)
    * - held-on switch resistance through the test mux against direct, worst switch; mismatch run
      - at most 10 %
-     - 1.5814
-     - tt sample 6
+     - 1.5793
+     - tt sample 4
      - +8.42 %
      - transistors (extracted core)
    * - IIP3 with tones 3 and 5.6 MHz off and IM3 at 400 kHz, peak per tone at the EMF; model
      - at least 0.32 V
-     - 3.4186
+     - 3.4738
      - ff_hot flo=470000000.0
-     - +3.1 V
+     - +3.15 V
      - model
    * - supply current at 1.8 V, 27 C, 698 MHz, load quad excluded; transistors
      - at most 12 mA
-     - 3.3685
+     - 3.3687
      - tt flo=698000000.0
      - +8.63 mA
      - transistors (extracted core)
    * - stretch: rejection at 3 MHz offset, typical
      - at least 7 dB
-     - 5.6706
+     - 5.8719
      - tt flo=698000000.0
-     - -1.33 dB
+     - -1.13 dB
      - transistors (extracted core)
    * - stretch: noise figure over 1 kOhm, an estimate from .noise through the model
      - at most 6 dB
-     - 4.6413
+     - 4.8644
      - ss_cold flo=470000000.0
-     - +1.36 dB
+     - +1.14 dB
      - model
    * - model against the extracted transistors on 3 MHz rejection, parameters from the same corner
      - at most 1 dB
-     - 0.8358
+     - 0.257
      - tt flo=698000000.0
-     - +0.164 dB
+     - +0.743 dB
      - model against extracted core
    * - phase margin of the Gm's self-bias loop
      - at least 60 deg
@@ -287,13 +326,13 @@ row says otherwise. A margin is the distance from the limit, positive where the 
      - transistors (extracted core)
    * - time from the supply reaching 90% until the Gm output common mode is within 2% of its final value
      - at most 1000 ns
-     - 89.1
+     - 90
      - tt
-     - +911 ns
+     - +910 ns
      - transistors (extracted core)
    * - time from the supply reaching 90% until both squarer outputs swing rail to rail within 10%
      - at most 1000 ns
-     - 0.7165
+     - 0.7162
      - ss_cold
      - +999 ns
      - transistors (extracted core)
@@ -341,9 +380,9 @@ row says otherwise. A margin is the distance from the limit, positive where the 
      - transistors (extracted core)
    * - largest gap between adjacent switch gates at Vth, whole filter
      - at most 10 ps
-     - -22.088
+     - -22
      - ss_cold flo=698000000.0
-     - +32.1 ps
+     - +32 ps
      - transistors (extracted core)
    * - slivers and missing pulses on the switch gates over the filter window
      - at most 0
@@ -389,15 +428,22 @@ capacitance. The noise figure is an estimate (section "Model").
 Curves
 ------
 
-The response curve is made by ``doc/curves.py`` from the CI run of 84ec99a (its response plot
-alone, because the band sweep was not run again for this design).
+The curves are made by ``doc/curves.py`` from the CI run of cf97d31, the band sweep and the
+mid-band run of the same tree (``make curves``).
 
 .. image:: response.png
 
 The filter at 698 MHz (code 2) at the three corners: dots are the filter bench's tones on the
-transistors, lines the model with the parameters of the same corner. The model's centre gain is
-0.8 to 1.3 dB above the transistors' now that the gates overlap at Vth, while its skirts at 3 MHz
-stay within 0.84 dB of them (row model_agreement).
+transistors, lines the model with the parameters of the same corner, its switches following their
+gate waveforms. The model's rejection is within 0.26 dB of the transistors' at every corner and
+band edge and its width within 2% at ss_cold and ff_hot, but 5.9% narrow at tt, 698 MHz (note
+"Model from the switch-gate waveforms").
+
+.. image:: band.png
+
+Width at ss_cold and rejection at ff_hot over the band with code 2: lines are the band sweep of the
+model moved onto the transistors, dots the filter bench at 470, 584 and 698 MHz. The tt points are
+drawn for comparison.
 
 The drawn core, from the layout scripts (quad, test mux, MIM array, Gm):
 
@@ -454,20 +500,22 @@ Model
 -----
 
 The harmonic-transfer model in ``model/`` solves the switched-RC network of the source, the eight
-switches, the quad node and the four baseband capacitors exactly over one LO period, one gate
-interval at a time, and applies a third-order Gm polynomial after it. Every parameter comes from a
-block simulation at the same corner and band edge:
+switches, the quad node and the four baseband capacitors exactly over one LO period, one piece at
+a time, and applies a third-order Gm polynomial after it. In each piece every switch is held at its
+mean conductance over the piece, and the pieces are cut finer along the gate edges until the
+rejection moves by less than 0.01 dB. Every parameter comes from a block simulation at the same
+corner and band edge:
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Block simulation
-   * - on-resistance of each switch
-     - DC through the extracted quad, each phase held on
-   * - on-time of each switch
-     - a 16-period run of the LO chain into the extracted quad, edges where the gate is half way
-       from Vth to vdd
+   * - conductance of each switch against its gate voltage
+     - DC sweep of the gate of the extracted quad, 10 mV across the switch
+   * - gate waveform of each phase
+     - a 16-period run of the LO chain into the extracted quad, the last periods averaged in phase
+       from gate 0's crossing half way from Vth to vdd
    * - quad-node capacitance and conductance
      - AC at the LO of the whole IP with every switch off
    * - baseband capacitors

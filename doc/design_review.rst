@@ -315,6 +315,10 @@ and the signed figures from the CI run named in the README.
      - A model that follows the gate waveforms multiplies the cost of each call, and the noise sum
        could take 0.4 GB a piece.
      - blocks the CI limit
-     - Not built yet: the model still takes ideal switches between the half-way crossings. The
-       pieces are to be converged once per corner and band edge and stored in the parameter file
-     - pending: the model from the gate waveforms
+     - The pieces are converged once per corner and band edge, halving the tolerance until the
+       rejection moves by less than 0.01 dB, and stored in the parameter file, so every later call
+       uses them as they are. The noise sum takes the same pieces: at the finest point (163 pieces,
+       ss_cold, 698 MHz) one whole evaluation of the model took 21 s and 0.97 GB at most, and a
+       model bench run 1.2 to 1.7 minutes (note "Model from the switch-gate waveforms")
+     - the model bench's piece_* lines in the CI run of cf97d31; tests of the pieces on ramped
+       switches against a closed form and against ideal switches

@@ -85,3 +85,65 @@ sides grown so that C_BB is 58/56 of its value. It read 5.42 dB (+0.42 dB) at ff
 1.478 MHz (+5.5%) at ss_cold, 470 MHz, so 58 units would meet both targets at those two points. It
 was not drawn or run through CI, because a full CI run now takes 107 minutes and would not have
 finished in the session. It is the next change to make, with the full corner set run again.
+
+C_BB at 58 units
+----------------
+
+The model with switches that follow their gates (note "Model from the switch-gate waveforms") put
+the balance near 58 units as well, so the MIM array was drawn again with 58 units a capacitor (core
+and dummy ring re-chosen by ``layout/mimarray.py``, worst strap path 2.66 Ohm against its 3 Ohm
+share). The CI run of cf97d31 reads, at the six points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, MHz
+     - Width, MHz
+     - Margin on 1.4 MHz
+     - Rejection, dB
+     - Margin on 5 dB
+     - Gain, dB
+   * - tt, 470
+     - 1.484
+     - +6.0%
+     - 6.62
+     - +1.62
+     - 12.17
+   * - tt, 698
+     - 1.704
+     - +21.7%
+     - 5.87
+     - +0.87
+     - 10.81
+   * - ss_cold, 470
+     - 1.488
+     - +6.3%
+     - 6.79
+     - +1.79
+     - 10.05
+   * - ss_cold, 698
+     - 1.485
+     - +6.1%
+     - 6.74
+     - +1.74
+     - 9.39
+   * - ff_hot, 470
+     - 1.730
+     - +23.6%
+     - 5.61
+     - +0.61
+     - 11.98
+   * - ff_hot, 698
+     - 1.768
+     - +26.3%
+     - 5.41
+     - +0.41
+     - 11.43
+
+Both targets, 5% of width and 0.4 dB of rejection, are now met at every point, with +6.0% and
++0.41 dB at the binding ones. The centre gain does not move with C_BB. With the finer step settings
+of the note "Loose truncation control moved the filter's figures", the width at ss_cold, 698 MHz
+read about 3% narrower than the CI's setting on the tree of 56 units. On 58 units the filter at
+ss_cold, 698 MHz with trtol 3 (``signoff sim`` in a copy of cf97d31 with the option added) read
+1.443 MHz (+3.1%) and 6.86 dB, so under the finer setting the width target is missed there by
+about 2%, and the balance sits nearer 57 units.

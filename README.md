@@ -23,7 +23,7 @@ phase on.
 ## Results
 
 The table below is `build/signoff/ketnpathfilter/spec/table.md` of one run of `.ci/run` on commit
-b28bb8f, in a fresh clone with an empty HOME. Every transistor bench simulates the quad, the MIM
+cf97d31, in a fresh clone with an empty HOME. Every transistor bench simulates the quad, the MIM
 array, the test mux and the Gm from their C-only extraction, and the LO chain from its schematic
 netlists, which is why signoff calls each figure "on the schematic". The model rows come from the
 harmonic-transfer model with parameters from block simulations at the same corner, and the logic
@@ -31,37 +31,38 @@ rows from Icarus and the stock OpenROAD flow.
 
 That run ended with exit 0 and SIGNOFF OPEN for the whole filter, so it is not a sign-off. Every
 row of the specification was met. The project's rows lo_overlap and lo_overlap_mismatch are missed
-and stand in `signoff/pending`. The three planted faults of this configuration were caught, and the
+and stand in `signoff/pending`, beside the project's own open items (the sign-off budget, the step
+convergence of the filter's figures and the model's width at tt). The three planted faults of this configuration were caught, and the
 Gm, MIM array, quad and test mux ended in SIGNOFF PASS in their own configurations.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole filter on transistors with its LO chain running: rejection at 3 MHz offset, typical | at least 5 | 5.6706 | dB | tt flo=698000000.0 | 5.6706 | 6.3972 | met on the schematic |
-| whole filter on transistors with its LO chain running: rejection at 3 MHz offset, every corner | at least 5 | 5.2303 | dB | ff_hot flo=698000000.0 | 5.2303 | 6.6048 | met on the schematic |
-| rejection at 3 MHz offset over a short fixed-seed mismatch run (LO skew and switch matching), 698 MHz | at least 5 | 5.6272 | dB | tt flo=698000000.0 sample 2 | 5.6272 | 6.0625 | met on the schematic |
-| gain from source EMF to Gm output at the LO frequency, test mux off; transistors, every corner | at least 8 | 9.3842 | dB | ss_cold flo=698000000.0 | 9.3842 | 12.155 | met on the schematic |
-| width within 1 dB of centre gain; transistors, every corner | at least 1.4 | 1.5289 | MHz | ss_cold flo=470000000.0 | 1.5289 | 1.8347 | met on the schematic |
-| rejection at 3 MHz offset, worse side; extracted core, every corner | at least 5 | 5.2303 | dB | ff_hot flo=698000000.0 | 5.2303 | 6.6048 | met on the schematic |
-| gain drop under a 0.15 V peak differential blocker 3 MHz off; transistors, every corner | at most 1 | 0.29521 | dB | ss_cold flo=698000000.0 | 0.044381 | 0.29521 | met on the schematic |
-| held-on switch resistance through the test mux against direct, worst switch; transistors, every corner | at most 10 | 1.5925 | % | ff_hot | 1.501 | 1.5925 | met on the schematic |
-| held-on switch resistance through the test mux against direct, worst switch; mismatch run | at most 10 | 1.5814 | % | tt sample 6 | 1.503 | 1.5814 | met on the schematic |
-| IIP3 with tones 3 and 5.6 MHz off and IM3 at 400 kHz, peak per tone at the EMF; model | at least 0.32 | 3.4186 | V | ff_hot flo=470000000.0 | 3.4186 | 4.0723 | met on the schematic |
-| supply current at 1.8 V, 27 C, 698 MHz, load quad excluded; transistors | at most 12 | 3.3685 | mA | tt flo=698000000.0 | 3.3685 | 3.3685 | met on the schematic |
-| stretch: rejection at 3 MHz offset, typical | at least 7 | 5.6706 | dB | tt flo=698000000.0 | 5.6706 | 6.3972 | missed on the schematic (stretch) |
-| stretch: noise figure over 1 kOhm, an estimate from .noise through the model | at most 6 | 4.6413 | dB | ss_cold flo=470000000.0 | 3.7116 | 4.6413 | met on the schematic (stretch) |
-| model against the extracted transistors on 3 MHz rejection, parameters from the same corner | at most 1 | 0.8358 | dB | tt flo=698000000.0 | 0.1896 | 0.8358 | met on the schematic |
+| whole filter on transistors with its LO chain running: rejection at 3 MHz offset, typical | at least 5 | 5.8719 | dB | tt flo=698000000.0 | 5.8719 | 6.6167 | met on the schematic |
+| whole filter on transistors with its LO chain running: rejection at 3 MHz offset, every corner | at least 5 | 5.4119 | dB | ff_hot flo=698000000.0 | 5.4119 | 6.7911 | met on the schematic |
+| rejection at 3 MHz offset over a short fixed-seed mismatch run (LO skew and switch matching), 698 MHz | at least 5 | 5.8315 | dB | tt flo=698000000.0 sample 2 | 5.8315 | 6.2637 | met on the schematic |
+| gain from source EMF to Gm output at the LO frequency, test mux off; transistors, every corner | at least 8 | 9.3943 | dB | ss_cold flo=698000000.0 | 9.3943 | 12.171 | met on the schematic |
+| width within 1 dB of centre gain; transistors, every corner | at least 1.4 | 1.4835 | MHz | tt flo=470000000.0 | 1.4835 | 1.7682 | met on the schematic |
+| rejection at 3 MHz offset, worse side; extracted core, every corner | at least 5 | 5.4119 | dB | ff_hot flo=698000000.0 | 5.4119 | 6.7911 | met on the schematic |
+| gain drop under a 0.15 V peak differential blocker 3 MHz off; transistors, every corner | at most 1 | 0.15351 | dB | tt flo=470000000.0 | 0.036165 | 0.15351 | met on the schematic |
+| held-on switch resistance through the test mux against direct, worst switch; transistors, every corner | at most 10 | 1.5929 | % | ff_hot | 1.5009 | 1.5929 | met on the schematic |
+| held-on switch resistance through the test mux against direct, worst switch; mismatch run | at most 10 | 1.5793 | % | tt sample 4 | 1.496 | 1.5793 | met on the schematic |
+| IIP3 with tones 3 and 5.6 MHz off and IM3 at 400 kHz, peak per tone at the EMF; model | at least 0.32 | 3.4738 | V | ff_hot flo=470000000.0 | 3.4738 | 4.1009 | met on the schematic |
+| supply current at 1.8 V, 27 C, 698 MHz, load quad excluded; transistors | at most 12 | 3.3687 | mA | tt flo=698000000.0 | 3.3687 | 3.3687 | met on the schematic |
+| stretch: rejection at 3 MHz offset, typical | at least 7 | 5.8719 | dB | tt flo=698000000.0 | 5.8719 | 6.6167 | missed on the schematic (stretch) |
+| stretch: noise figure over 1 kOhm, an estimate from .noise through the model | at most 6 | 4.8644 | dB | ss_cold flo=470000000.0 | 4.0595 | 4.8644 | met on the schematic (stretch) |
+| model against the extracted transistors on 3 MHz rejection, parameters from the same corner | at most 1 | 0.257 | dB | tt flo=698000000.0 | 0.053 | 0.257 | met on the schematic |
 | phase margin of the Gm's self-bias loop | at least 60 | 74.11 | deg | ss_cold | 74.11 | 86.67 | met on the schematic |
 | phase margin of the squarer's self-bias loop | at least 60 | 89.82 | deg | ss_cold | 89.82 | 95.98 | met on the schematic |
-| time from the supply reaching 90% until the Gm output common mode is within 2% of its final value | at most 1000 | 89.1 | ns | tt | 73 | 89.1 | met on the schematic |
-| time from the supply reaching 90% until both squarer outputs swing rail to rail within 10% | at most 1000 | 0.7165 | ns | ss_cold | 0.7157 | 0.7165 | met on the schematic |
+| time from the supply reaching 90% until the Gm output common mode is within 2% of its final value | at most 1000 | 90 | ns | tt | 73.05 | 90 | met on the schematic |
+| time from the supply reaching 90% until both squarer outputs swing rail to rail within 10% | at most 1000 | 0.7162 | ns | ss_cold | 0.7156 | 0.7162 | met on the schematic |
 | self-checking bench of the sequencer against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 8.8629 | ns | tt | 8.8629 | 8.8629 | met |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.129 | ns | tt | 0.129 | 0.129 | met |
 | quad-node capacitance per side with every switch off: switches, Gm, test gates, bias and wiring | at most 70 | 67.747 | fF | ss_cold flo=698000000.0 | 42.65 | 67.747 | met on the schematic |
-| smallest gap between adjacent switch gates at Vth, whole filter; negative is an overlap | at least 0 | -52.91 | ps | ff_hot flo=470000000.0 | -52.91 | -37.535 | missed on the schematic |
-| largest gap between adjacent switch gates at Vth, whole filter | at most 10 | -22.088 | ps | ss_cold flo=698000000.0 | -43.707 | -22.088 | met on the schematic |
+| smallest gap between adjacent switch gates at Vth, whole filter; negative is an overlap | at least 0 | -52.91 | ps | ff_hot flo=470000000.0 | -52.91 | -36.977 | missed on the schematic |
+| largest gap between adjacent switch gates at Vth, whole filter | at most 10 | -22 | ps | ss_cold flo=698000000.0 | -43.707 | -22 | met on the schematic |
 | slivers and missing pulses on the switch gates over the filter window | at most 0 | 0 |  | tt flo=470000000.0 | 0 | 0 | met on the schematic |
 | swing of ck and ckb, the lower, as a share of vdd, from a 2xLO sine of 0.2 V peak a side | at least 90 | 102.88 | % | ff_hot amp=0.2 flo=470000000.0 | 102.88 | 109.96 | met on the schematic |
 | slivers and missing pulses on the switch gates from a 2xLO sine of 0.2 V peak a side | at most 0 | 0 |  | tt amp=0.2 flo=470000000.0 | 0 | 0 | met on the schematic |
@@ -69,28 +70,43 @@ Gm, MIM array, quad and test mux ended in SIGNOFF PASS in their own configuratio
 | quad-node capacitance per side that the model takes from its own block simulation | at most 70 | 67.747 | fF | ss_cold flo=698000000.0 | 42.65 | 67.747 | met on the schematic |
 
 The margins of the two selectivity rows and the gain at every locked corner and band edge, from the
-same run (code 2 at both band edges, C_BB of 56 units):
+same run (code 2 at both band edges, C_BB of 58 units):
 
 | Corner, MHz | Width, MHz | Margin on 1.4 MHz | Rejection, dB | Margin on 5 dB | Gain, dB |
 |---|---|---|---|---|---|
-| tt, 470 | 1.535 | +9.6% | 6.40 | +1.40 | 12.16 |
-| tt, 698 | 1.765 | +26.0% | 5.67 | +0.67 | 10.81 |
-| ss_cold, 470 | 1.529 | +9.2% | 6.60 | +1.60 | 10.08 |
-| ss_cold, 698 | 1.535 | +9.6% | 6.52 | +1.52 | 9.38 |
-| ff_hot, 470 | 1.786 | +27.6% | 5.43 | +0.43 | 11.98 |
-| ff_hot, 698 | 1.835 | +31.1% | 5.23 | +0.23 | 11.43 |
+| tt, 470 | 1.484 | +6.0% | 6.62 | +1.62 | 12.17 |
+| tt, 698 | 1.704 | +21.7% | 5.87 | +0.87 | 10.81 |
+| ss_cold, 470 | 1.488 | +6.3% | 6.79 | +1.79 | 10.05 |
+| ss_cold, 698 | 1.485 | +6.1% | 6.74 | +1.74 | 9.39 |
+| ff_hot, 470 | 1.730 | +23.6% | 5.61 | +0.61 | 11.98 |
+| ff_hot, 698 | 1.768 | +26.3% | 5.41 | +0.41 | 11.43 |
 
-The project's targets are 5% of width and 0.4 dB of rejection at each of these. The width target is
-met everywhere, with 9.2% at the narrowest point (ss_cold, 470 MHz). The rejection target is met at
-470 MHz and missed at ff_hot, 698 MHz by 0.17 dB (note "Selectivity margin from the switch on-time
-at ss_cold"). The figures depend on where ngspice places its timepoints on the switch-gate edges.
-With a tighter truncation check or a 12.5 ps step cap, the width at ss_cold, 698 MHz reads 1.483 to
-1.489 MHz, so the CI's setting reads it about 3% wide and its true margin is about 6%. At ff_hot,
-698 MHz the finer settings read the rejection 5.18 to 5.28 dB and the overlap at Vth up to 9 ps
-smaller. Every row holds in every such run (note "Loose truncation control moved the filter's
-figures", and `signoff/pending`, step_convergence). The centre gain at ss_cold keeps
-1.38 dB over the gain row. The model agrees with the transistors on the rejection within 0.84 dB
-(tt, 698 MHz).
+The project's targets are 5% of width and 0.4 dB of rejection at each of these, and both are met
+everywhere: +6.0% at the narrowest point (tt, 470 MHz) and +0.41 dB at ff_hot, 698 MHz. C_BB went
+from 56 to 58 units for this, where the model with switches that follow their gates put the
+balance (notes "Selectivity margin from the switch on-time at ss_cold" and "Model from the
+switch-gate waveforms"). The figures depend on where ngspice places its timepoints on the
+switch-gate edges. On the tree of 56 units a tighter truncation check or a 12.5 ps step cap read
+the width at ss_cold, 698 MHz about 3% narrower than the CI's setting, and the rejection at
+ff_hot, 698 MHz 5.18 to 5.28 dB against 5.23, every row still met (note "Loose truncation control
+moved the filter's figures", and `signoff/pending`, step_convergence). On 58 units the filter at ss_cold, 698 MHz with trtol 3 read 1.443 MHz
+(+3.1%) and 6.86 dB against the CI setting's 1.485 MHz and 6.74 dB, so under the finer setting the
+width target is missed there. The centre gain at ss_cold keeps
+1.39 dB over the gain row.
+
+The model agrees with the transistors on the rejection within 0.26 dB at every corner and band edge
+(row model_agreement), and on the width within 2% at ss_cold and ff_hot. At tt it reads the width
+4.7% wide at 470 MHz and 5.9% narrow at 698 MHz, against the project's target of 2%, and this
+stands in `signoff/pending` as model_width_agreement:
+
+| Corner, MHz | Rejection, model | Rejection, transistors | Width, model | Width, transistors |
+|---|---|---|---|---|
+| tt, 470 | 6.41 | 6.62 | 1.553 | 1.484 |
+| tt, 698 | 6.13 | 5.87 | 1.603 | 1.704 |
+| ss_cold, 470 | 6.71 | 6.79 | 1.465 | 1.488 |
+| ss_cold, 698 | 6.65 | 6.74 | 1.463 | 1.485 |
+| ff_hot, 470 | 5.53 | 5.61 | 1.750 | 1.730 |
+| ff_hot, 698 | 5.36 | 5.41 | 1.779 | 1.768 |
 
 ### Sign-off cost
 
@@ -137,7 +153,7 @@ machine's own rate moved by a fifth between the two runs.
 | delaymux | six graded paths onto one node, about 8 ps a step at tt, one for each clock |
 | phasegate | pk = NAND2(NAND3(delayed clock inverted, replica clock, divider output), NAND2(holdk, tm)), four of them |
 | quad | eight 10 um nfet switches with the four final LO drivers, drawn |
-| mimarray | four baseband capacitors of 56 cap_mim_m3_1 units each, common centroid with a dummy ring, drawn |
+| mimarray | four baseband capacitors of 58 cap_mim_m3_1 units each, common centroid with a dummy ring, drawn |
 | gm | AC-coupled inverter Gm with split nfet and pfet gates, neutralised by MIM and dummy-nfet cross capacitors, with the quad-node bias resistors, drawn |
 | testmux | twelve nfet force and sense gates from the pads to the quad and baseband nodes, drawn |
 | sequencer | SystemVerilog, one state per tester strobe, holds one phase on in test mode |
@@ -164,7 +180,7 @@ for every corner, is in `benches/lo_codes.spice`.
 | Block | Size, um | Figure in its own configuration | Switch-to-capacitor path |
 |---|---|---|---|
 | quad | 13.0 x 65.5 | switch on-resistance 76 to 98 Ohm, worst ff_hot (at most 130) | 0.91 Ohm worst, computed by `layout/quad.py` |
-| mimarray | 736 x 493 | spread of the four C_BB 0.15 to 0.19%, worst ff_hot (at most 1); 104.2 pF each at tt | 2.47 Ohm to the worst unit, computed by `layout/mimarray.py` |
+| mimarray | 672 x 557 | spread of the four C_BB 0.15 to 0.18%, worst ff_hot (at most 1); 107.8 pF each at tt | 2.66 Ohm to the worst unit, computed by `layout/mimarray.py` |
 | testmux | 21.3 x 4.8 | capacitance at the quad node 2.36 to 2.55 fF, worst ss_cold (at most 4) | |
 | gm | 51.0 x 148.2 | input capacitance per side at the LO -0.7 to 22.6 fF, worst ss_cold, 698 MHz (at most 25) | |
 
@@ -175,7 +191,8 @@ for every corner, is in `benches/lo_codes.spice`.
 Each block has its own configuration of kind analog (`signoff/quad.toml`, `signoff/mimarray.toml`,
 `signoff/testmux.toml`, `signoff/gm.toml`) with DRC, LVS, extraction and one row on the block alone.
 The figures in the table are from `signoff run` of each configuration in the CI run of 84ec99a,
-each ending in SIGNOFF PASS.
+each ending in SIGNOFF PASS, except the MIM array's, which is from the CI run of cf97d31 with its
+58 units a capacitor (C_BB from the model bench at tt in that run).
 
 The quad's final LO drivers are n 12, p 48 um after a first stage of n 6, p 12 um, and the phase
 gate's output NAND2 that feeds them is 1.5 times its earlier size. The switch gates rise and fall in
@@ -198,13 +215,18 @@ extraction writes no nrd and nrs, so the extracted switches read about 14 Ohm be
 
 ## Model, sequencer and flow
 
-The harmonic-transfer model in `model/` solves the switched-RC network exactly, one gate interval
-at a time, with the source, each switch's on-resistance and on-time, the quad-node capacitance and
-conductance, the four baseband capacitors and a third-order Gm polynomial. The model bench
-(`benches/model.py`) takes every parameter from block simulations at the same corner and band edge
-(`benches/blocks.py`), writes them to `params.json` in its run folder, and prints the IIP3 and the
-noise-figure estimate. The agreement bench (`benches/agreement.py`) runs its own short transient of
-the whole filter and compares the rejection at 3 MHz with the model's.
+The harmonic-transfer model in `model/` solves the switched-RC network exactly over one LO period,
+piece by piece, with the source, the quad-node capacitance and conductance, the four baseband
+capacitors and a third-order Gm polynomial. In each piece every switch is held at its mean
+conductance there, taken along its gate's waveform from the LO chain run through a DC sweep of the
+extracted quad, and the pieces are cut finer along the edges until the rejection moves by less
+than 0.01 dB. The model bench (`benches/model.py`) takes every parameter from block simulations at
+the same corner and band edge (`benches/blocks.py`), writes them and the pieces to `params.json` in
+its run folder, and prints the IIP3, the noise-figure estimate and the pieces' convergence. The
+agreement bench (`benches/agreement.py`) runs its own short transient of the whole filter and
+compares the rejection at 3 MHz with the model's, and prints the model's width beside it. A
+parameter file may also give ideal switches (on-times and on-resistances), for trying a lever by
+hand with `python3 -m model FILE`.
 
 The sequencer's self-checking testbench and reset test are in `tb/` and run in Icarus
 (`benches/sequencer.py`). `flow/run.py` takes the sequencer through the stock OpenROAD flow on

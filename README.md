@@ -111,36 +111,35 @@ stands in `signoff/pending` as model_width_agreement:
 ### Sign-off cost
 
 Nearly all of the sign-off's CPU time is transient of the whole filter, so each whole-filter bench
-prints the microseconds it simulated (sim_us). Minutes of each simulation in the run of b28bb8f,
+prints the microseconds it simulated (sim_us). Minutes of each simulation in the run of a97d460,
 one thread a simulation with up to eight at a time on 8 cores, from each run folder's command file
 to its last file:
 
 | Bench | Runs | Microseconds a run | Minutes a run | Microseconds in all | Minutes in all |
 |---|---|---|---|---|---|
-| filter | 6 | 3.2 | 11.2 to 13.6 | 19.2 | 74.1 |
-| filter, mismatch samples | 5 | 1.87 | 6.8 to 8.1 | 9.3 | 37.9 |
-| blocker | 6 | 3.0 | 8.4 to 10.2 | 18.0 | 54.6 |
-| agreement | 6 | 1.67 | 5.5 to 6.4 | 10.0 | 35.7 |
-| startup | 3 | 0.75 | 1.8 to 2.6 | 2.3 | 7.0 |
-| lochain | 36 | | 0.3 to 0.5 | | 12.3 |
-| model | 6 | | 0.8 to 1.2 | | 5.9 |
-| flow | 1 | | 1.5 | | 1.5 |
-| testmux | 13 | | 0.1 | | 1.3 |
+| filter | 6 | 3.2 | 11.2 to 13.9 | 19.2 | 76.0 |
+| filter, mismatch samples | 5 | 1.87 | 8.0 to 8.5 | 9.3 | 41.5 |
+| blocker | 6 | 3.0 | 8.9 to 10.5 | 18.0 | 57.3 |
+| agreement | 6 | 1.67 | 4.4 to 5.3 | 10.0 | 28.5 |
+| startup | 3 | 0.75 | 1.3 to 2.0 | 2.3 | 5.3 |
+| lochain | 36 | | 0.2 to 0.5 | | 11.1 |
+| model | 6 | | 0.9 to 1.3 | | 6.7 |
+| flow | 1 | | 1.2 | | 1.2 |
+| testmux | 13 | | 0.1 to 0.2 | | 1.9 |
 | stability, cquad, sequencer | 10 | | under 0.1 | | 0.2 |
-| all | | | | 58.8 | 231 |
+| all | | | | 58.8 | 230 |
 
-The whole `.ci/run` took 32.4 minutes on 8 cores and 238 CPU minutes (user and system time of the
+The whole `.ci/run` took 33.0 minutes on 8 cores and 236 CPU minutes (user and system time of the
 run), with the planted faults, the four drawn blocks' own configurations and the test suite. The
-filter ran at 3.86 CPU minutes a simulated microsecond and 41,200 to 45,300 timepoints a
-microsecond. Scaled to the slowest rate seen on this project's machines, 11.5 CPU minutes a
-microsecond, the same run would take about 97 minutes and 708 CPU minutes, and its longest filter
-run about 41 minutes, past the filter bench's 40-minute time-out. The budget (every run within half
-its bench's minutes, the whole run within 80 minutes and 560 CPU minutes) is not met, and stands in
-`signoff/pending` as signoff_cost. The levers taken, their side-by-side comparisons and what is
-left are in the note "Sign-off cost". The tree of 84ec99a simulated 68.4 us of whole filter in its
-CI run, against 58.8 us now. The run of 4b348c9 on the same machine earlier that day, before the
-blocker's lever, took 29.6 minutes and 214 CPU minutes at 3.18 CPU minutes a microsecond, so the
-machine's own rate moved by a fifth between the two runs.
+filter ran at 3.96 CPU minutes a simulated microsecond. Scaled to the slowest rate seen on this
+project's machines, 11.5 CPU minutes a microsecond, the same run would take about 96 minutes and
+685 CPU minutes, and its longest filter run about 40 minutes, at the filter bench's 40-minute
+time-out. The budget (every run within half its bench's minutes, the whole run within 80 minutes
+and 560 CPU minutes) is not met, and stands in `signoff/pending` as signoff_cost. The levers taken,
+their side-by-side comparisons, the attempts that saved nothing and the bound on what a leaner LO
+chain can give are in the note "Sign-off cost". The tree of 84ec99a simulated 68.4 us of whole
+filter in its CI run, against 58.8 us now. With switches that follow their gates a model bench
+run took 0.9 to 1.3 minutes, against 0.8 to 1.2 in the run of b28bb8f.
 
 ## Blocks
 

@@ -202,12 +202,6 @@ def gate_intervals(columns, flo, origin_only=False):
 CODE_LINE = ".param code = {flo < codesplit ? code470 : code698}"
 
 
-def switch_gates(corner, code=None):
-    """Gate intervals at the half-way level from a short LO chain run, at the include file's code or
-    at the one given."""
-    return gate_intervals(lochain_columns(corner, code), corner.flo)
-
-
 PERIOD_SAMPLES = 2048
 PIECE_TOLERANCES = (0.2, 0.1, 0.05, 0.025, 0.0125, 0.00625)
 PIECE_CONVERGED_DB = 0.01

@@ -32,7 +32,8 @@ rows from Icarus and the stock OpenROAD flow.
 That run ended with exit 0 and SIGNOFF OPEN for the whole filter, so it is not a sign-off. Every
 row of the specification was met. The project's rows lo_overlap and lo_overlap_mismatch are missed
 and stand in `signoff/pending`, beside the project's own open items (the sign-off budget, the step
-convergence of the filter's figures and the model's width at tt). The three planted faults of this configuration were caught, and the
+convergence of the filter's figures, the model's width at tt, and the power-down and baseband
+capacitor trim, which are not built on main). The three planted faults of this configuration were caught, and the
 Gm, MIM array, quad and test mux ended in SIGNOFF PASS in their own configurations.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -131,7 +132,8 @@ to its last file:
 
 The whole `.ci/run` took 33.0 minutes on 8 cores and 236 CPU minutes (user and system time of the
 run), with the planted faults, the four drawn blocks' own configurations and the test suite. The
-filter ran at 3.96 CPU minutes a simulated microsecond. Scaled to the slowest rate seen on this
+filter ran at 3.96 CPU minutes a simulated microsecond and 41,200 to 45,300 timepoints a
+microsecond (the same in the run of a43404e). Scaled to the slowest rate seen on this
 project's machines, 11.5 CPU minutes a microsecond, the same run would take about 96 minutes and
 685 CPU minutes, and its longest filter run about 40 minutes, at the filter bench's 40-minute
 time-out. The budget (every run within half its bench's minutes, the whole run within 80 minutes

@@ -8,7 +8,7 @@ from kit import LAYERS, cuts_along
 from picture import write_png
 
 # units per capacitor; must equal MF of every capacitor in cells/mimarray.sch
-UNITS = 58
+UNITS = 55
 
 NETS = ("bb0", "bb1", "bb2", "bb3")
 WORST_LIMIT = 3.0  # Ohm from a bb pin to its farthest unit; the quad's straps take 2 of the 5 Ohm path budget

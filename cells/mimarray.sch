@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {baseband capacitors, one a path} -40 -200 0 0 0.3 0.3 {}
-T {55 units of 30 x 30 um, 103.8 pF at tt: the width at ss, 1.62 V, 105 C with the passives high (1.480 MHz at 470 MHz) against the rejection at ff_hot, 698 MHz (5.12 dB), code 2; one unit moves each by about 1.8% and 0.1 dB} -40 -160 0 0 0.2 0.2 {}
+T {55 units of 30 x 30 um, 102.3 pF at tt: the width at ss, 1.62 V, 105 C with the passives high (1.480 MHz at 470 MHz) against the rejection at ff_hot, 698 MHz (5.12 dB), code 2; one unit moves each by about 1.8% and 0.1 dB} -40 -160 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -80 0 0 {name=p1 lab=bb0}
 C {devices/iopin.sym} -200 -40 0 0 {name=p2 lab=bb1}
 C {devices/iopin.sym} -200 0 0 0 {name=p3 lab=bb2}

@@ -3,8 +3,11 @@ ketnpathfilter datasheet
 
 ketnpathfilter is a differential band-pass filter for 470 to 698 MHz on SKY130. It sits between the
 LNA and the down-conversion mixer of a sub-GHz receiver and attenuates a strong carrier 3 MHz from
-the wanted channel by at least 5 dB while keeping a 1.4 MHz channel flat within 1 dB. It tunes with
-the LO, so one design covers the whole band.
+the wanted channel by at least 5 dB. Its band within 1 dB of the gain at the LO is at least 1.4 MHz
+wide, but the band's centre sits slightly below the LO, so a 1.4 MHz channel centred on the LO is
+not flat within 1 dB at every corner. At ss_cold, 698 MHz, for example, the upper 1 dB point is at
++0.699 MHz (section "Performance" gives both points at each corner). It tunes with the LO, so one
+design covers the whole band.
 
 The filter is a 25% quadrature passive mixer. Eight nfet switches connect the differential input
 node to four baseband MIM capacitors in turn, and at the LO the capacitors look like a high-Q
@@ -48,12 +51,15 @@ test inputs.
    * - lo2p, lo2n
      - macro
      - in
-     - sine at twice the LO, 940 to 1396 MHz, 0.2 to 0.4 V peak a side through 50 Ohm,
-       AC-coupled inside
+     - sine at twice the LO, 940 to 1396 MHz, 0.4 V peak a side through 50 Ohm, AC-coupled
+       inside. The filter's rows hold at 0.4 V. The LO chain runs from 0.2 V, but there the
+       width misses its row at ss_cold, 698 MHz (section "Operating conditions")
    * - rfp, rfn
      - macro
      - in
-     - the filter node, biased at 0 V inside, to be driven AC-coupled from the LNA
+     - the filter node, biased at 0 V inside, to be driven AC-coupled from the LNA. Whenever the
+       LO is stopped the source must hold the node at no more than 1 kOhm differential, as in the
+       operating conditions. With the node undriven and the LO stopped the Gm oscillates
    * - outp, outn
      - macro
      - out
@@ -96,7 +102,8 @@ filter.
      - Condition
    * - supply and temperature
      - tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with resistors and capacitors high (ss_cold),
-       ff at 1.98 V and 105 C with resistors and capacitors low (ff_hot)
+       ff at 1.98 V and 105 C with resistors and capacitors low (ff_hot); for the width also ss at
+       1.62 V and 105 C with resistors and capacitors high (ss_hot_low)
    * - source
      - 1 kOhm differential (500 Ohm a side) through 1 nF a side
    * - LO
@@ -110,6 +117,18 @@ filter.
 The width depends on the following mixer by a few per cent, because its impedance at the LO sets the
 Gm's gain and so the part of the Gm's input capacitance that the cross capacitors leave. A mixer
 much lighter or heavier than the one above should be simulated with the filter.
+
+The filter's rows are given with the LO at 0.4 V peak a side. The LO chain also runs from 0.2 V
+at every corner (rows squarer_input and squarer_input_pulses), but the gates then overlap less and
+the band narrows. The filter bench with a 0.2 V LO at ss_cold, 698 MHz read a width of 1.384 MHz,
+under the 1.4 MHz row (a copy of the filter deck on the tree of f74b447).
+
+The quad node must stay driven while the LO is stopped, because with no phase on only the source
+holds it. In a transient of the whole IP with the LO stopped and a 1 fC kick into rfp, the
+differential output stayed under 0.1 mV peak-to-peak with the source above at tt, ss_cold and
+ff_hot. With the source removed (1 GOhm a side) the Gm broke into a sustained oscillation of 2.8 to
+3.4 V peak-to-peak differential at outp and outn (a scratch deck on the tree of f74b447). With the
+LO running or a phase held the switches hold the node at low impedance.
 
 Delay code
 ----------
@@ -125,7 +144,7 @@ Code 2 serves the whole band. The phase gates' pulse end moves later at ss_cold 
 the code's step grows there, so the on-time of the switches holds near 25% of the period at every
 corner (note "Selectivity margin from the switch on-time at ss_cold"). The model scores code 1
 higher, with a larger C_BB, but its wider overlap costs centre gain at ss_cold, where the gain row
-has 1.39 dB left with code 2, so codes 2 to 4 are scored. The bench's include file
+has 1.38 dB left with code 2, so codes 2 to 4 are scored. The bench's include file
 (``benches/lo_codes.spice``) applies code 2 at every LO.
 
 .. list-table::
@@ -139,67 +158,71 @@ has 1.39 dB left with code 2, so codes 2 to 4 are scored. The bench's include fi
      - Rejection at tt, dB
    * - 470
      - 2
-     - 1.488
-     - 5.61
-     - 1.484
-     - 6.62
+     - 1.570
+     - 5.31
+     - 1.564
+     - 6.28
    * - 500
      - 2
-     - 1.511
-     - 5.60
-     - 1.506
-     - 6.54
+     - 1.598
+     - 5.30
+     - 1.588
+     - 6.21
    * - 530
      - 2
-     - 1.530
-     - 5.60
-     - 1.527
-     - 6.46
+     - 1.621
+     - 5.30
+     - 1.612
+     - 6.13
    * - 560
      - 2
-     - 1.544
-     - 5.60
-     - 1.549
-     - 6.39
+     - 1.639
+     - 5.29
+     - 1.637
+     - 6.06
    * - 590
      - 2
-     - 1.551
-     - 5.59
-     - 1.574
-     - 6.30
+     - 1.649
+     - 5.28
+     - 1.664
+     - 5.98
    * - 620
      - 2
-     - 1.544
-     - 5.54
-     - 1.612
-     - 6.18
+     - 1.640
+     - 5.24
+     - 1.702
+     - 5.85
    * - 650
      - 2
-     - 1.528
-     - 5.49
-     - 1.649
-     - 6.05
+     - 1.621
+     - 5.19
+     - 1.740
+     - 5.73
    * - 680
      - 2
-     - 1.504
-     - 5.44
-     - 1.683
-     - 5.94
+     - 1.594
+     - 5.15
+     - 1.775
+     - 5.62
    * - 698
      - 2
-     - 1.485
-     - 5.41
-     - 1.704
-     - 5.87
+     - 1.573
+     - 5.12
+     - 1.796
+     - 5.55
 
 The table is from ``make band``: the model, with switches that follow their gates, swept over the
 band at each code and corner, and moved onto the filter bench's transistor figures at code 2 at
-470 and 698 MHz (CI run of cf97d31) and at 584 MHz (``make midband`` on the same tree), interpolated
-in frequency between them. Code 2 scores +6.1 to +9.1% by the rule above at every frequency, and
-code 3 -3.7 to -9.2%, because it narrows the band at ss_cold below 1.4 MHz. The narrowest width
-at ss_cold is at the band edges and the lowest rejection at ff_hot at 698 MHz, so the band edges
-bind. The filter at 584 MHz read 1.551 MHz and 6.60 dB at ss_cold, 1.715 MHz and 5.59 dB at ff_hot
-and 1.566 MHz and 6.33 dB at tt.
+470 and 698 MHz (the CI run of f74b447) and at 584 MHz (the filter bench as ``make midband`` runs
+it, on the same tree), interpolated in frequency between them. Code 2 scores +1.9 to +4.6% by the rule above at every
+frequency, and code 3 -3.8 to +2.3%. The narrowest width at ss_cold is at the band edges and the
+rejection at ff_hot falls towards 698 MHz, so the band edges bind. The filter at 584 MHz read
+1.650 MHz and 6.25 dB at ss_cold, 1.811 MHz and 5.29 dB at ff_hot and 1.656 MHz and 6.00 dB at tt.
+
+The band is narrower still at ss_hot_low (ss, 1.62 V, 105 C, passives high), where the switches'
+on-resistance is highest. Its width is held at both band edges by a row of its own, 1.480 MHz at
+470 MHz and 1.523 MHz at 698 MHz in the same CI run, and C_BB is set between that width and the
+rejection at ff_hot (note "Width at ss_hot_low").
 
 Codes 6 and 7 read as 5.
 
@@ -207,13 +230,12 @@ Performance
 -----------
 
 The table is ``build/signoff/ketnpathfilter/spec/table.md`` of the run of ``.ci/run`` on commit
-cf97d31, in a fresh clone with an empty HOME, with its margins added. That run ended with exit 0
+f74b447, in a fresh clone with an empty HOME, with its margins added. That run ended with exit 0
 and SIGNOFF OPEN, with rows lo_overlap and lo_overlap_mismatch in the pending list (README, section
 "Results"). The filter's figures move with where ngspice places its timepoints on the switch-gate
 edges. On the tree of 56 MIM units, finer step settings read the width at ss_cold, 698 MHz about
 3% narrower (1.483 to 1.489 MHz) and the rejection at ff_hot, 698 MHz between 5.18 and 5.28 dB,
-every row still met (note "Loose truncation control moved the filter's figures"). On 58 units,
-trtol 3 reads the width at ss_cold, 698 MHz 1.443 MHz against 1.485 MHz here. Every transistor figure simulates the quad, the MIM array,
+every row still met (note "Loose truncation control moved the filter's figures"). Every transistor figure simulates the quad, the MIM array,
 the test mux and the Gm from their C-only extraction, and the LO chain from its schematics (signoff calls these figures "on the
 schematic"). Rows at 470 and 698 MHz hold at both band edges and at tt, ss_cold and ff_hot unless the
 row says otherwise. A margin is the distance from the limit, positive where the row is met.
@@ -230,63 +252,63 @@ row says otherwise. A margin is the distance from the limit, positive where the 
      - From
    * - whole filter on transistors with its LO chain running: rejection at 3 MHz offset, typical
      - at least 5 dB
-     - 5.8719
+     - 5.5502
      - tt flo=698000000.0
-     - +0.872 dB
+     - +0.55 dB
      - transistors (extracted core)
    * - whole filter on transistors with its LO chain running: rejection at 3 MHz offset, every corner
      - at least 5 dB
-     - 5.4119
+     - 5.1239
      - ff_hot flo=698000000.0
-     - +0.412 dB
+     - +0.124 dB
      - transistors (extracted core)
    * - rejection at 3 MHz offset over a short fixed-seed mismatch run (LO skew and switch matching), 698 MHz
      - at least 5 dB
-     - 5.8315
+     - 5.4926
      - tt flo=698000000.0 sample 2
-     - +0.832 dB
+     - +0.493 dB
      - transistors (extracted core)
    * - gain from source EMF to Gm output at the LO frequency, test mux off; transistors, every corner
      - at least 8 dB
-     - 9.3943
+     - 9.3844
      - ss_cold flo=698000000.0
-     - +1.39 dB
+     - +1.38 dB
      - transistors (extracted core)
    * - width within 1 dB of centre gain; transistors, every corner
      - at least 1.4 MHz
-     - 1.4835
+     - 1.5636
      - tt flo=470000000.0
-     - +0.0835 MHz
+     - +0.164 MHz
      - transistors (extracted core)
    * - rejection at 3 MHz offset, worse side; extracted core, every corner
      - at least 5 dB
-     - 5.4119
+     - 5.1239
      - ff_hot flo=698000000.0
-     - +0.412 dB
+     - +0.124 dB
      - transistors (extracted core)
    * - gain drop under a 0.15 V peak differential blocker 3 MHz off; transistors, every corner
      - at most 1 dB
-     - 0.15351
-     - tt flo=470000000.0
-     - +0.846 dB
+     - 0.15525
+     - ss_cold flo=698000000.0
+     - +0.845 dB
      - transistors (extracted core)
    * - held-on switch resistance through the test mux against direct, worst switch; transistors, every corner
      - at most 10 %
-     - 1.5929
+     - 1.5925
      - ff_hot
      - +8.41 %
      - transistors (extracted core)
    * - held-on switch resistance through the test mux against direct, worst switch; mismatch run
      - at most 10 %
-     - 1.5793
-     - tt sample 4
+     - 1.5814
+     - tt sample 6
      - +8.42 %
      - transistors (extracted core)
    * - IIP3 with tones 3 and 5.6 MHz off and IM3 at 400 kHz, peak per tone at the EMF; model
      - at least 0.32 V
-     - 3.4738
+     - 3.3176
      - ff_hot flo=470000000.0
-     - +3.15 V
+     - +3 V
      - model
    * - supply current at 1.8 V, 27 C, 698 MHz, load quad excluded; transistors
      - at most 12 mA
@@ -296,9 +318,9 @@ row says otherwise. A margin is the distance from the limit, positive where the 
      - transistors (extracted core)
    * - stretch: rejection at 3 MHz offset, typical
      - at least 7 dB
-     - 5.8719
+     - 5.5502
      - tt flo=698000000.0
-     - -1.13 dB
+     - -1.45 dB
      - transistors (extracted core)
    * - stretch: noise figure over 1 kOhm, an estimate from .noise through the model
      - at most 6 dB
@@ -308,9 +330,9 @@ row says otherwise. A margin is the distance from the limit, positive where the 
      - model
    * - model against the extracted transistors on 3 MHz rejection, parameters from the same corner
      - at most 1 dB
-     - 0.257
+     - 0.2586
      - tt flo=698000000.0
-     - +0.743 dB
+     - +0.741 dB
      - model against extracted core
    * - phase margin of the Gm's self-bias loop
      - at least 60 deg
@@ -326,13 +348,13 @@ row says otherwise. A margin is the distance from the limit, positive where the 
      - transistors (extracted core)
    * - time from the supply reaching 90% until the Gm output common mode is within 2% of its final value
      - at most 1000 ns
-     - 90
+     - 89.65
      - tt
      - +910 ns
      - transistors (extracted core)
    * - time from the supply reaching 90% until both squarer outputs swing rail to rail within 10%
      - at most 1000 ns
-     - 0.7162
+     - 0.7161
      - ss_cold
      - +999 ns
      - transistors (extracted core)
@@ -374,15 +396,15 @@ row says otherwise. A margin is the distance from the limit, positive where the 
      - transistors (extracted core)
    * - smallest gap between adjacent switch gates at Vth, whole filter; negative is an overlap
      - at least 0 ps
-     - -52.91
+     - -52.914
      - ff_hot flo=470000000.0
      - -52.9 ps
      - transistors (extracted core)
    * - largest gap between adjacent switch gates at Vth, whole filter
      - at most 10 ps
-     - -22
+     - -21.235
      - ss_cold flo=698000000.0
-     - +32 ps
+     - +31.2 ps
      - transistors (extracted core)
    * - slivers and missing pulses on the switch gates over the filter window
      - at most 0
@@ -425,10 +447,87 @@ buys the width and rejection margins above, at the cost of about 2 dB of centre 
 The stretch rejection of 7 dB is out of reach of a first-order response with this spread of the MIM
 capacitance. The noise figure is an estimate (section "Model").
 
+Selectivity at each corner and band edge, from the same run, with the crossing ss_hot_low from
+its own configuration (``signoff/crossing.toml``), code 2 and C_BB of 55 units. The lower and upper
+1 dB points are the filter bench's, each interpolated between the centre tone and the tones 1 MHz
+apart:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, MHz
+     - Width, MHz
+     - Margin on 1.4 MHz
+     - Lower and upper 1 dB points, MHz
+     - Rejection, dB
+     - Margin on 5 dB
+     - Gain, dB
+   * - tt, 470
+     - 1.564
+     - +11.7%
+     - -0.818, +0.745
+     - 6.28
+     - +1.28
+     - 12.17
+   * - tt, 698
+     - 1.796
+     - +28.3%
+     - -0.991, +0.805
+     - 5.55
+     - +0.55
+     - 10.82
+   * - ss_cold, 470
+     - 1.570
+     - +12.1%
+     - -0.835, +0.735
+     - 6.46
+     - +1.46
+     - 10.05
+   * - ss_cold, 698
+     - 1.573
+     - +12.4%
+     - -0.874, +0.699
+     - 6.39
+     - +1.39
+     - 9.38
+   * - ff_hot, 470
+     - 1.824
+     - +30.3%
+     - -0.974, +0.850
+     - 5.31
+     - +0.31
+     - 11.98
+   * - ff_hot, 698
+     - 1.868
+     - +33.4%
+     - -1.036, +0.832
+     - 5.12
+     - +0.12
+     - 11.43
+   * - ss_hot_low, 470
+     - 1.480
+     - +5.7%
+     - -0.783, +0.697
+     - 6.49
+     - +1.49
+     - 10.29
+   * - ss_hot_low, 698
+     - 1.523
+     - +8.8%
+     - -0.846, +0.677
+     - 6.26
+     - +1.26
+     - 9.47
+
+The band's centre, half way between the two points, sits 36 to 102 kHz below the LO, and the upper
+point lies under +0.7 MHz at ss_cold, 698 MHz and at ss_hot_low. A channel of 1.4 MHz centred on
+the LO is therefore not flat within 1 dB at those corners, although the band is at least 1.4 MHz
+wide at every one of them.
+
 Curves
 ------
 
-The curves are made by ``doc/curves.py`` from the CI run of cf97d31, the band sweep and the
+The curves are made by ``doc/curves.py`` from the CI run of f74b447, the band sweep and the
 mid-band run of the same tree (``make curves``).
 
 .. image:: response.png
@@ -457,7 +556,7 @@ Test mode
 
 With test_en high, each rising strobe moves the sequencer to the next of eight states n = 4s + k.
 State n holds phase k on through the phase gates (hold k), connects fa and sa to the quad node of
-side s (rsel s) and fb and sb to baseband node (k + 2s) mod 4 (bsel). The tester forces a current
+side s (rsel s) and fb and sb to baseband node (k + 2s) mod 4 (bsel). The tester forces 200 uA
 from fa to fb and reads sa minus sb with a high-impedance meter, so the force gates drop out and the
 reading is the on-resistance of switch (k, s). rst_n returns the sequencer to state 0 at any time.
 With test_en low every output of the sequencer is low, every test gate is off and the phase gates
@@ -481,6 +580,20 @@ run from the LO.
 
 Changing mode can leave a runt pulse or two phases on for one edge, which only shorts baseband
 capacitors to each other.
+
+The force current must stay near 200 uA, the test-mux bench's. There the reading is within 2.5%
+of the held switch's own resistance at tt, ss_cold, ff_hot and at ss, 1.62 V, 105 C (2.43% there,
+132 Ohm, testmux bench at that crossing on the tree of f74b447). A larger
+current runs the 2 um force gate out of headroom. At 500 uA the reading is 7.7% low at ss_cold and
+25.8% low at ss, 1.62 V, 105 C, against the 10% row (a copy of the test-mux bench with 500 uA on the
+tree of f74b447).
+
+Read sa minus sb only once it has settled. After a strobe that moves the force to the other side
+of the quad (states 0 and 4) the reading settles through the LNA's coupling capacitor. With the
+1 nF of the operating conditions and strobes 5 us apart it took 3.7 us at tt, 3.9 us at ss_cold
+and 4.4 us at ss, 1.62 V, 105 C to come within 1% of its final value, and the other states up to
+2.5 us (a copy of the test-mux bench with that coupling and strobe period, on the tree of f74b447).
+The test-mux bench itself couples its source through 20 pF and strobes every 1 us.
 
 Using the IP in a receiver schematic
 ------------------------------------
@@ -526,6 +639,10 @@ corner and band edge:
      - .noise of the Gm at the LO with its input held at 0 V
 
 The IIP3 comes from the Gm polynomial acting on the two tones at the filter node, referred to the
-EMF through the in-band gain. The noise figure is an estimate: ngspice has no periodic noise
+EMF through the in-band gain. It counts the Gm's cubic term alone, with the switches and the quad
+node linear, so it is not the filter's IIP3 on transistors, which is lower. Two tones of 0.2 V peak
+at ff_hot, 470 MHz on the transistors read 2.90 V, against the model's 3.32 V there (a scratch
+two-tone deck on the tree of f74b447, with the IM3 fitted over 2.5 us and referred to the EMF
+through a probe tone at its offset). The noise figure is an estimate: ngspice has no periodic noise
 analysis, so white noise of the source, the switches and the bias resistors is folded through the
 model's harmonic transfers, and the Gm's noise from .noise is added at the filter node.

@@ -322,3 +322,8 @@ and the signed figures from the CI run named in the README.
        model bench run 1.2 to 1.7 minutes (note "Model from the switch-gate waveforms")
      - the model bench's piece_* lines in the CI run of cf97d31; tests of the pieces on ramped
        switches against a closed form and against ideal switches
+   * - 29
+     - At ss, 1.62 V, 105 C, passives high, the width held by only 0.3%, and CI ran no filter there.
+     - blocks a requirement
+     - C_BB from 58 to 55 units (note "Width at ss_hot_low")
+     - row width_ss_hot_low

@@ -214,8 +214,8 @@ has 1.38 dB left with code 2, so codes 2 to 4 are scored. The bench's include fi
 The table is from ``make band``: the model, with switches that follow their gates, swept over the
 band at each code and corner, and moved onto the filter bench's transistor figures at code 2 at
 470 and 698 MHz (the CI run of f74b447) and at 584 MHz (the filter bench as ``make midband`` runs
-it, on the same tree), interpolated in frequency between them. Code 2 scores +1.9 to +4.6% by the rule above at every
-frequency, and code 3 -3.8 to +2.3%. The narrowest width at ss_cold is at the band edges and the
+it, on the same tree), interpolated in frequency between them. Code 2 scores +1.9 to +4.6% by the
+rule above at every frequency, and code 3 -3.8 to +2.3%. The narrowest width at ss_cold is at the band edges and the
 rejection at ff_hot falls towards 698 MHz, so the band edges bind. The filter at 584 MHz read
 1.650 MHz and 6.25 dB at ss_cold, 1.811 MHz and 5.29 dB at ff_hot and 1.656 MHz and 6.00 dB at tt.
 
@@ -235,9 +235,9 @@ and SIGNOFF OPEN, with rows lo_overlap and lo_overlap_mismatch in the pending li
 "Results"). The filter's figures move with where ngspice places its timepoints on the switch-gate
 edges. On the tree of 56 MIM units, finer step settings read the width at ss_cold, 698 MHz about
 3% narrower (1.483 to 1.489 MHz) and the rejection at ff_hot, 698 MHz between 5.18 and 5.28 dB,
-every row still met (note "Loose truncation control moved the filter's figures"). Every transistor figure simulates the quad, the MIM array,
-the test mux and the Gm from their C-only extraction, and the LO chain from its schematics (signoff calls these figures "on the
-schematic"). Rows at 470 and 698 MHz hold at both band edges and at tt, ss_cold and ff_hot unless the
+every row still met (note "Loose truncation control moved the filter's figures"). Every transistor
+figure simulates the quad, the MIM array, the test mux and the Gm from their C-only extraction, and
+the LO chain from its schematics (signoff calls these figures "on the schematic"). Rows at 470 and 698 MHz hold at both band edges and at tt, ss_cold and ff_hot unless the
 row says otherwise. A margin is the distance from the limit, positive where the row is met.
 
 .. list-table::
@@ -583,10 +583,10 @@ capacitors to each other.
 
 The force current must stay near 200 uA, the test-mux bench's. There the reading is within 2.5%
 of the held switch's own resistance at tt, ss_cold, ff_hot and at ss, 1.62 V, 105 C (2.43% there,
-132 Ohm, testmux bench at that crossing on the tree of f74b447). A larger
-current runs the 2 um force gate out of headroom. At 500 uA the reading is 7.7% low at ss_cold and
-25.8% low at ss, 1.62 V, 105 C, against the 10% row (a copy of the test-mux bench with 500 uA on the
-tree of f74b447).
+132 Ohm, testmux bench at that crossing on the tree of f74b447). A larger current runs the 2 um
+force gate out of headroom. At 500 uA the reading is 7.7% low at ss_cold and 25.8% low at ss,
+1.62 V, 105 C, against the 10% row (a copy of the test-mux bench with 500 uA on the tree of
+f74b447).
 
 Read sa minus sb only once it has settled. After a strobe that moves the force to the other side
 of the quad (states 0 and 4) the reading settles through the LNA's coupling capacitor. With the
